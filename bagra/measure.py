@@ -1,0 +1,119 @@
+"""Converter figures from code records: ramp linearity, wake-up, and worst-case picks."""
+
+import numpy as np
+
+BITS = 5
+CODES = 2 ** BITS
+LSB = 0.6 / CODES
+RAMP_SAMPLES = 256
+PER_CODE = RAMP_SAMPLES // CODES
+
+
+class RecordError(ValueError):
+    pass
+
+
+def ramp_inputs(low=0.25, full_scale=0.6, samples=RAMP_SAMPLES):
+    """Input levels of the ramp: samples spread evenly over exactly 32 LSB, one step apart."""
+    step = full_scale / samples
+    return low + (np.arange(samples) + 0.5) * step
+
+
+def codes_from_thresholds(thresholds, inputs):
+    """Ideal quantiser with the given 31 thresholds; they must rise."""
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (CODES - 1,):
+        raise RecordError(f"expected {CODES - 1} thresholds, got {thresholds.shape}")
+    if np.any(np.diff(thresholds) <= 0):
+        raise RecordError("thresholds are out of order")
+    return np.searchsorted(thresholds, np.asarray(inputs), side="right")
+
+
+def _check_codes(codes):
+    codes = np.asarray(codes)
+    if codes.ndim != 1 or len(codes) == 0:
+        raise RecordError("empty code record")
+    if not np.issubdtype(codes.dtype, np.integer):
+        if np.any(codes != np.round(codes)):
+            raise RecordError("codes are not integers")
+        codes = codes.astype(int)
+    if codes.min() < 0 or codes.max() >= CODES:
+        raise RecordError(f"code outside 0 to {CODES - 1}")
+    return codes
+
+
+def ramp_figures(codes):
+    """DNL by code density on a rising ramp, normalised to the ideal 8 samples a code.
+
+    A fall of one code between samples is counted as a non-monotonic step. A larger
+    fall, or more falls than rises, means the record is not a rising ramp (out of
+    order), which is an error.
+    """
+    codes = _check_codes(codes)
+    if len(codes) != RAMP_SAMPLES:
+        raise RecordError(f"expected {RAMP_SAMPLES} samples, got {len(codes)}")
+    steps = np.diff(codes)
+    if np.any(steps < -1) or np.sum(steps < 0) > np.sum(steps > 0):
+        raise RecordError("codes fall where a rising ramp is expected: the record is out of order")
+    counts = np.bincount(codes, minlength=CODES)
+    dnl = counts[1:CODES - 1] / PER_CODE - 1.0
+    return {
+        "dnl": dnl,
+        "dnl_max_lsb": float(np.max(np.abs(dnl))),
+        "missing_codes": int(np.sum(counts == 0)),
+        "nonmonotonic_steps": int(np.sum(steps < 0)),
+    }
+
+
+def dnl_error(codes_a, codes_b):
+    """Largest per-code difference between the DNLs of two ramp records."""
+    return float(np.max(np.abs(ramp_figures(codes_a)["dnl"] - ramp_figures(codes_b)["dnl"])))
+
+
+def wakeup(times, codes, t_enable, first_valid):
+    """Time from enable to the first output code after which every code stays within one
+    code of the settled (last) one.
+
+    times and codes are the output codes in order; first_valid is the index of the first
+    code that comes from a comparison made after enable. That code must be 31, because
+    the reference starts from 0 V.
+    """
+    times = np.asarray(times, dtype=float)
+    codes = _check_codes(codes)
+    if len(times) != len(codes):
+        raise RecordError("times and codes differ in length")
+    if np.any(np.diff(times) <= 0):
+        raise RecordError("times are out of order")
+    if not 0 <= first_valid < len(codes):
+        raise RecordError("no valid code after enable")
+    if codes[first_valid] != CODES - 1:
+        raise RecordError(f"first valid code is {codes[first_valid]}, not {CODES - 1}")
+    settled = codes[-1]
+    outside = np.abs(codes[first_valid:] - settled) > 1
+    if outside[-1]:
+        raise RecordError("the record ends outside the settled code")
+    last_bad = np.nonzero(outside)[0]
+    index = first_valid + (last_bad[-1] + 1 if len(last_bad) else 0)
+    return float(times[index] - t_enable), int(settled)
+
+
+def worst_max(values):
+    """The largest value and its index."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or np.any(np.isnan(values)):
+        raise RecordError("nothing to pick from, or a value is missing")
+    index = int(np.argmax(values))
+    return float(values[index]), index
+
+
+def worst_min(values):
+    """The smallest value and its index."""
+    value, index = worst_max(-np.asarray(values, dtype=float))
+    return -value, index
+
+
+def worst_abs(values):
+    """The value of largest magnitude, with its sign, and its index."""
+    values = np.asarray(values, dtype=float)
+    _, index = worst_max(np.abs(values))
+    return float(values[index]), index

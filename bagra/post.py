@@ -1,0 +1,180 @@
+"""Figures of the converter benches from what their decks wrote (signoff's post step).
+
+python3 -m bagra.post convert|ramp|powerdown, run in $SIGNOFF_DIR after the deck.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bagra import measure, stimulus
+from bagra.measure import RecordError
+from bagra.spice import ROOT, SpiceError, figures
+
+BITS = ["d4", "d3", "d2", "d1", "d0"]
+KICK_WINDOW = 1.6e-9
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def supply():
+    return float(os.environ["SIGNOFF_VDD"])
+
+
+def read_wave(path, names):
+    """Columns of an ngspice wrdata file (time and value pairs), by the names given."""
+    path = Path(path)
+    if not path.exists():
+        raise RecordError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise RecordError(f"{path}: {data.shape[1]} columns, expected {2 * len(names)}")
+    wave = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        wave[name] = data[:, 2 * index + 1]
+    if np.any(np.diff(wave["time"]) <= 0):
+        raise RecordError(f"{path}: time does not rise")
+    return wave
+
+
+def sample(wave, name, at):
+    times = np.atleast_1d(at)
+    if times.min() < wave["time"][0] or times.max() > wave["time"][-1]:
+        raise RecordError(f"{name} sampled outside the record")
+    return np.interp(times, wave["time"], wave[name])
+
+
+def codes_at(wave, edges, vdd):
+    """Output code for the sample taken at each clock edge, read mid-cycle after the latency."""
+    at = np.array([stimulus.edge(k + stimulus.LATENCY) + stimulus.PERIOD / 2 for k in edges])
+    code = np.zeros(len(at), dtype=int)
+    for bit in BITS:
+        level = sample(wave, bit, at)
+        near_rail = np.abs(level - vdd / 2) > 0.4 * vdd
+        if not np.all(near_rail):
+            raise RecordError(f"{bit} is between the rails when read")
+        code = 2 * code + (level > vdd / 2)
+    return code
+
+
+def crossing(wave, name, level):
+    above = wave[name] > level
+    index = np.nonzero(above[1:] & ~above[:-1])[0]
+    if len(index) == 0:
+        raise RecordError(f"{name} never rises through {level}")
+    i = index[0]
+    t0, t1 = wave["time"][i], wave["time"][i + 1]
+    v0, v1 = wave[name][i], wave[name][i + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def kick(wave, edges):
+    """Largest departure of the input node from the source in each decision window, in mV."""
+    worst = 0.0
+    for k in edges:
+        start = stimulus.edge(k)
+        inside = (wave["time"] >= start) & (wave["time"] <= start + KICK_WINDOW)
+        if not np.any(inside):
+            raise RecordError("no points in a kick window")
+        worst = max(worst, float(np.max(np.abs(wave["vin_int"][inside] - wave["source"][inside]))))
+    return worst * 1e3
+
+
+def logic_power_mw(vcd):
+    """Power of the synthesised logic from OpenSTA with the run's own VCD."""
+    script = ROOT / "scripts" / "logic_power.tcl"
+    netlist = ROOT / "build" / "synth" / "bagra_logic.v"
+    for needed in (script, netlist, Path(vcd)):
+        if not Path(needed).exists():
+            raise RecordError(f"{needed} is missing")
+    env = dict(os.environ, BAGRA_VCD=str(vcd), BAGRA_NETLIST=str(netlist))
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, env=env, timeout=600, cwd=ROOT)
+    (folder() / "logic_power.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RecordError(f"OpenSTA exit {result.returncode}")
+    return figures(result.stdout, ["logic_mw"])["logic_mw"]
+
+
+def run_log():
+    log = folder() / "run.log"
+    if not log.exists():
+        raise RecordError("run.log is missing")
+    text = log.read_text()
+    # a missing co-simulation image is only a warning in ngspice, with the logic stuck
+    if "mismatched XSPICE/co-simulator" in text:
+        raise RecordError("the logic's co-simulation did not load")
+    return text
+
+
+def run_log_figure(name):
+    return figures(run_log(), [name])[name]
+
+
+def convert():
+    vdd = supply()
+    wave = read_wave(folder() / "wave.txt", BITS + ["source", "vin_int", "en"])
+    samples = stimulus.convert_samples()
+    codes = codes_at(wave, [k for k, _ in samples], vdd)
+    errors = int(np.sum(codes != np.array([c for _, c in samples])))
+
+    t_enable = crossing(wave, "en", vdd / 2)
+    first = next(k for k in range(1000) if stimulus.edge(k) > t_enable + 0.5e-9)
+    last = samples[0][0] - 2
+    hold = list(range(first, last + 1))
+    times = [stimulus.edge(k + stimulus.LATENCY) for k in hold]
+    wake, settled = measure.wakeup(times, codes_at(wave, hold, vdd), t_enable, 0)
+
+    staircase_one = [k for k, code in samples if code == 1]
+    kick_mv = max(kick(wave, hold[-4:]), kick(wave, staircase_one))
+
+    analog = run_log_figure("power_analog_mw")
+    logic = logic_power_mw(folder() / "bagra_logic.vcd")
+    print(f"code_errors = {errors}")
+    print(f"settled_code = {settled}")
+    print(f"wakeup_ns = {wake * 1e9:.3f}")
+    print(f"vin_kick_mv = {kick_mv:.3f}")
+    print(f"power_logic_mw = {logic:.4f}")
+    print(f"power_mw = {analog + logic:.4f}")
+
+
+def ramp():
+    vdd = supply()
+    run_log()
+    wave = read_wave(folder() / "wave.txt", BITS)
+    codes = codes_at(wave, stimulus.ramp_samples(), vdd)
+    np.savetxt(folder() / "ramp_codes.txt", codes, fmt="%d")
+    result = measure.ramp_figures(codes)
+    print(f"dnl_max_lsb = {result['dnl_max_lsb']:.4f}")
+    print(f"missing_codes = {result['missing_codes']}")
+    print(f"nonmonotonic_steps = {result['nonmonotonic_steps']}")
+
+
+def powerdown():
+    analog = run_log_figure("idd_analog_ua")
+    logic = logic_power_mw(folder() / "bagra_logic.vcd")
+    logic_ua = logic * 1e-3 / supply() * 1e6
+    print(f"idd_logic_ua = {logic_ua:.4f}")
+    print(f"idd_ua = {analog + logic_ua:.4f}")
+
+
+def main(argv):
+    benches = {"convert": convert, "ramp": ramp, "powerdown": powerdown}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m bagra.post {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[1]]()
+    except (RecordError, SpiceError, KeyError, StopIteration) as error:
+        print(f"post failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

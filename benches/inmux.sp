@@ -1,0 +1,108 @@
+bagra inmux bench: on-resistance over the input span and the idle pin's error
+* Run with: signoff sim signoff/bagra.toml inmux --corner ss_cold (and tt, ff_hot).
+* signoff supplies the models, the temperature and .param vdd of the corner.
+*
+* Figures:
+*   ron_max_ohm    largest small-signal resistance from either pin to out, 0.25 to 0.85 V
+*                  on the selected pin (both paths), the other pin parked at mid-span
+*   idle_error_mv  largest |out - selected source| in DC, with the selected source at 0.25
+*                  and 0.85 V and the idle source at 0 V and at vdd, both fed through 1 kOhm
+*                  (the n-well fault of the design review; at ff_hot its worst case)
+*   switch_ns      sel edge (sel at vdd/2) to out within 0.5 LSB of the newly selected pin,
+*                  0.30 V to 0.80 V, with the whole input load
+*   cout_pf        capacitance on out (load and the mux's own), from a 1 MHz admittance
+
+.csparam vddc={vdd}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* Both pins fed through 1 kOhm, as from the macro's pins (the bench's source impedance).
+vvin vin_src 0 dc 0.30 ac 0
+rvin vin_src vin 1k
+vvf vforce_src 0 dc 0.80
+rvf vforce_src vforce 1k
+
+* sel: a real edge from a kit buffer (the logic's output stage), fed with a 100 ps ramp.
+vseld seld 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
+xseldrv sel seld vdd vss sg13g2_buf_1
+
+xdut vin vforce sel out vdd vss bagra_inmux
+
+* Load on out: the 31 comparator input gates, about 1.34 pF, with the mux's own junctions
+* and the wire making about 1.5 pF in all (cout_pf prints the total). A cap_cmim stands in
+* for the gates until the slices report their input capacitance: 29.9 um square at
+* 1.5 fF/um2 is 1.34 pF. The wire of the input spine is kit cparasitic.
+xcload out vss cap_cmim w=29.9u l=29.9u
+xcwire out vss cparasitic c=60f
+
+* Test current pulled from out for the on-resistance; zero elsewhere.
+itest out 0 dc 0
+
+.control
+set noaskquit
+
+* 1. Real edge on sel: vin (0.30 V) to vforce (0.80 V) and back.
+tran 10p 110n
+meas tran t_sel when v(sel)={vddc/2} rise=1
+meas tran t_set when v(out)=0.790625 rise=1
+let switch_ns = (t_set - t_sel) * 1e9
+print switch_ns
+
+* 2. On-resistance, vin path (sel low): +-5 uA pulled from out at each input level.
+alter vseld dc = 0
+alter vvf dc = 0.55
+alter itest dc = 5e-6
+dc vvin 0.25 0.85 0.01
+let da = v(vin) - v(out)
+alter itest dc = -5e-6
+dc vvin 0.25 0.85 0.01
+let ra = (dc1.da - (v(vin) - v(out))) / 10e-6
+let ra_max = vecmax(ra)
+print ra_max
+
+* 3. On-resistance, vforce path (sel high).
+alter vseld dc = $&vddc
+alter vvin dc = 0.55
+alter itest dc = 5e-6
+dc vvf 0.25 0.85 0.01
+let db = v(vforce) - v(out)
+alter itest dc = -5e-6
+dc vvf 0.25 0.85 0.01
+let rb = (dc3.db - (v(vforce) - v(out))) / 10e-6
+let rb_max = vecmax(rb)
+print rb_max
+let ron_max_ohm = max(dc2.ra_max, rb_max)
+print ron_max_ohm
+
+* 4. Idle pin error, vforce path selected: vforce at 0.25 and 0.85 V, vin at 0 V, then vdd.
+alter itest dc = 0
+alter vvin dc = 0
+dc vvf 0.25 0.85 0.6
+let e0 = vecmax(abs(v(out) - v(vforce_src)))
+alter vvin dc = $&vddc
+dc vvf 0.25 0.85 0.6
+let eb_max = max(dc5.e0, vecmax(abs(v(out) - v(vforce_src)))) * 1e3
+print eb_max
+
+* 5. Idle pin error, vin path selected: vin at 0.25 and 0.85 V, vforce at 0 V, then vdd.
+alter vseld dc = 0
+alter vvf dc = 0
+dc vvin 0.25 0.85 0.6
+let e0 = vecmax(abs(v(out) - v(vin_src)))
+alter vvf dc = $&vddc
+dc vvin 0.25 0.85 0.6
+let ea_max = max(dc7.e0, vecmax(abs(v(out) - v(vin_src)))) * 1e3
+print ea_max
+let idle_error_mv = max(ea_max, dc6.eb_max)
+print idle_error_mv
+
+* 6. Capacitance on out at 1 MHz (vin path on, 0.55 V): a 1 A ac current into out.
+alter vvin dc = 0.55
+alter itest ac = 1
+ac lin 1 1meg 1meg
+let cout_pf = abs(imag(1 / v(out))) / (2 * pi * 1e6) * 1e12
+print cout_pf
+.endc
+
+.end

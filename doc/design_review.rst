@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and again later by a second reading of the plan and the specification. Each finding below came with a failing case worked by hand. The plan was changed where the case held, and no limit was eased. The last column names the bench, row or record that exercises the case in this project.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, 1.08 V and -40 C the sum of Vthn (about 0.60 V) and Vthp (about 0.57 V) exceeds the supply. Tap 16 then sits about 50 mV below threshold for either input kind, and a 12/0.4 um pair carries about 0.3 uA, far too little to decide in 1.6 ns.
+     - blocks the specification
+     - Input pairs of taps 14 to 18 are sized at ss_cold first, at minimum length with width set by offset, with at most 10 mV across the tail switch. The PMOS kind may forward-bias its wells by up to 0.3 V. Tap 16 goes to the faster kind.
+     - decision bench (taps 15, 16, 17 and full scale) at every corner, rows decision_time_p and decision_time_n; first-cut record in runs/risk
+   * - R2
+     - Wake-up could never fail. The reference starts at 0 V, so the first code is 31, which is within one code of an input at mid-code 30. A buffer needing 300 ns would pass, and a controller that compares each code with the previous one stops while the code still drifts one step a cycle.
+     - blocks the specification
+     - The input (and the tester's force level) sits at mid-code 29. Wake-up ends at the first code after which every code is within one of the settled code, and the measurement fails unless the first valid code is 31. The controller waits for eight codes spanning at most one code, none of them 31.
+     - convert.wakeup_ns (row wakeup) and the wake-up extractor's tests; the controller and its planted fault are not built yet (signoff/pending)
+   * - R3
+     - The input mux is off at mid-rail at ss_cold. Both pass devices are 70 to 150 mV under threshold with body effect, so a 20 um gate reads about 25 kOhm, and the input time constant moves from 3 ns to 40 ns over the span.
+     - blocks the specification
+     - PMOS pass devices with their well on the switched signal, both devices sized at ss_cold with 0.55 V in, on-resistance at most 2 kOhm over the span. The model takes on-resistance against input level.
+     - inmux bench, row mux_ron at every corner; first-cut record in runs/risk
+   * - R4
+     - At evaluation the N kind pulls the input node down through its gate capacitance and the P kind pushes it up. The unbalanced charge on 1.5 pF is tens of millivolts and takes about 2 ns to recover.
+     - blocks the specification
+     - The kick of each slice is cancelled inside the slice (see S2 below), and the model takes each kind's systematic shift in the array.
+     - convert.vin_kick_mv at mid-codes 1 and 29; ramp DNL at codes 15 and 16
+   * - R5
+     - The ramp overruns a run's default 30 minutes. A macro cycle costs about 7 s, so the 256-cycle ramp takes 33 to 36 minutes, and CI about 420 core-minutes.
+     - costs CI time
+     - The ramp starts from an operating point with en high and has 90 minutes. The first macro runs time 20 cycles at each corner.
+     - runs/cpu (20-cycle timing, ramp and CI times)
+   * - R6
+     - The model agreement sits on its limit. One ramp step is 2.34 mV, so two flipped samples are exactly 0.25 LSB, and dividing by the mean inner count (7.97) turns that into 0.251.
+     - blocks the specification
+     - Both DNLs are normalised to the ideal 8 samples a code.
+     - tests/test_measure.py (opposite 0.5 mV shifts give 0.25 LSB, a 2.5 mV shift gives 0.375 LSB)
+   * - R7
+     - The power figure cannot see the logic, which runs in Icarus and draws nothing, so a 4.4 mW reading could be a 4.9 mW macro.
+     - costs margin
+     - power_mw adds the logic's power from OpenSTA on the synthesised netlist with the run's own VCD, and the bench prints both parts.
+     - convert.power_mw with power_analog_mw and power_logic_mw (row power)
+   * - R8
+     - In power-down the comparators sit in reset, so each SR latch keeps its operating-point state. Without mismatch both outputs sit near 0.6 V, drawing crowbar current and giving the logic unknown inputs.
+     - costs margin
+     - Each latch is held with q low by a device on en.
+     - convert and powerdown check that every q starts within 0.1 V of a rail (row q_off_rail)
+   * - R9
+     - Power-down current is not leakage only. The clock driver's input stage keeps switching and the logic keeps clocking.
+     - costs margin (stretch row)
+     - The clock driver gates clk at its first stage. Gating the logic's clock while en and test_mode are both low comes with the test-mode controller.
+     - powerdown.idd_ua (row powerdown_current, stretch)
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the PMOS wells on the switched signal in both gates, the gate that is off forward-biases a junction. At 125 C with vin at 0.85 V and vforce grounded, the off device's well junction conducts and pulls the input node down by more than 5 LSB. Parking vforce at vdd with vin at 0.25 V pulls it up instead, and test mode has the same fault with the pins exchanged.
+     - blocks the specification
+     - Each PMOS well is switched to its signal only while its gate is on, and to vdd while it is off.
+     - inmux bench, idle_error_mv with the idle pin at 0 V and at vdd (row mux_idle_error)
+   * - S2
+     - The kick of the upper taps is about 112 fC an evaluation. With the input near 0.8 V the other gates of those pairs draw about as much from the input node, which is 75 mV (4 LSB) on 1.5 pF, and about 2.5 LSB remains at the decision through 3 kOhm. The P slices cannot cancel it there, and near 0.25 V the sign flips. Single-slice benches do not show it.
+     - blocks the specification
+     - See the slice description in the datasheet for the cancellation used.
+     - all 31 slices with the mux and 1 kOhm at codes 1, 16 and 30 (runs/risk), and convert.vin_kick_mv

@@ -1,0 +1,137 @@
+import numpy as np
+import pytest
+
+from bagra import measure
+from bagra.measure import LSB, RecordError
+
+STEP = LSB / 8
+
+
+def ideal_thresholds():
+    return 0.25 + LSB * np.arange(1, 32)
+
+
+def test_ideal_ramp_is_flat():
+    codes = measure.codes_from_thresholds(ideal_thresholds(), measure.ramp_inputs())
+    figures = measure.ramp_figures(codes)
+    assert figures["dnl_max_lsb"] == 0
+    assert figures["missing_codes"] == 0
+    assert figures["nonmonotonic_steps"] == 0
+
+
+def test_shifted_threshold_moves_two_samples_between_neighbours():
+    # threshold 10 raised by exactly two ramp steps: code 9 gains two samples, code 10 loses them
+    thresholds = ideal_thresholds()
+    thresholds[9] += 2 * STEP
+    dnl = measure.ramp_figures(measure.codes_from_thresholds(thresholds, measure.ramp_inputs()))["dnl"]
+    assert dnl[8] == pytest.approx(0.25)
+    assert dnl[9] == pytest.approx(-0.25)
+    assert np.count_nonzero(dnl) == 2
+
+
+def test_missing_code_is_counted():
+    thresholds = ideal_thresholds()
+    thresholds[10] = thresholds[11] - 0.1e-3
+    figures = measure.ramp_figures(measure.codes_from_thresholds(thresholds, measure.ramp_inputs()))
+    assert figures["missing_codes"] == 1
+    assert figures["dnl"][10] == pytest.approx(-1.0)
+    assert figures["dnl_max_lsb"] == pytest.approx(1.0)
+
+
+def test_thresholds_out_of_order_fail():
+    thresholds = ideal_thresholds()
+    thresholds[[4, 5]] = thresholds[[5, 4]]
+    with pytest.raises(RecordError):
+        measure.codes_from_thresholds(thresholds, measure.ramp_inputs())
+
+
+def test_codes_out_of_order_fail():
+    codes = measure.codes_from_thresholds(ideal_thresholds(), measure.ramp_inputs())
+    with pytest.raises(RecordError):
+        measure.ramp_figures(codes[::-1])
+    shuffled = codes.copy()
+    shuffled[[20, 200]] = shuffled[[200, 20]]
+    with pytest.raises(RecordError):
+        measure.ramp_figures(shuffled)
+
+
+def test_one_code_fall_is_a_nonmonotonic_step():
+    codes = measure.codes_from_thresholds(ideal_thresholds(), measure.ramp_inputs())
+    codes[80] = codes[79] - 1
+    assert measure.ramp_figures(codes)["nonmonotonic_steps"] == 1
+
+
+def _agreement(shift_low, shift_high):
+    # thresholds 10 and 11 sit 0.1 mV inside the nearest samples of code 10
+    inputs = measure.ramp_inputs()
+    base = ideal_thresholds()
+    base[9] += STEP / 2 - 0.1e-3
+    base[10] -= STEP / 2 - 0.1e-3
+    moved = base.copy()
+    moved[9] += shift_low
+    moved[10] += shift_high
+    return measure.dnl_error(measure.codes_from_thresholds(base, inputs),
+                             measure.codes_from_thresholds(moved, inputs))
+
+
+def test_agreement_opposite_half_millivolt_shifts_give_quarter_lsb():
+    # one sample flips at each end of code 10, normalised to 8 samples a code
+    assert _agreement(0.5e-3, -0.5e-3) == pytest.approx(0.25, abs=1e-12)
+
+
+def test_agreement_two_and_a_half_millivolt_shift_gives_three_eighths():
+    # 2.5 mV is more than one ramp step (2.34 mV), so two samples flip there and one at the other end
+    assert _agreement(2.5e-3, -0.5e-3) == pytest.approx(0.375, abs=1e-12)
+
+
+def test_wakeup_known_sequence():
+    times = 10e-9 + 5e-9 * np.arange(14)
+    codes = [0, 0, 31, 31, 31, 30, 30, 29, 30, 29, 28, 29, 29, 29]
+    delay, settled = measure.wakeup(times, codes, 3e-9, 2)
+    assert settled == 29
+    assert delay == pytest.approx(32e-9)
+
+
+def test_wakeup_late_excursion_moves_the_answer():
+    times = 10e-9 + 5e-9 * np.arange(14)
+    codes = [0, 0, 31, 31, 31, 30, 30, 29, 30, 31, 28, 29, 29, 29]
+    delay, _ = measure.wakeup(times, codes, 3e-9, 2)
+    assert delay == pytest.approx(57e-9)
+
+
+def test_wakeup_first_valid_code_must_be_full_scale():
+    times = 5e-9 * np.arange(8)
+    with pytest.raises(RecordError):
+        measure.wakeup(times, [0, 0, 29, 29, 29, 29, 29, 29], 0, 2)
+
+
+def test_wakeup_garbled_records_fail():
+    times = 5e-9 * np.arange(6)
+    with pytest.raises(RecordError):
+        measure.wakeup(times, [0, 31, 31, 29], 0, 1)
+    with pytest.raises(RecordError):
+        measure.wakeup(times[::-1], [0, 31, 31, 29, 29, 29], 0, 1)
+    with pytest.raises(RecordError):
+        measure.wakeup(times, [0, 31, 31, 29, 29, 45], 0, 1)
+
+
+@pytest.mark.parametrize("values", [[1.2, 3.4, 2.0], [2.0, 3.4, 1.2]])
+def test_worst_max_both_orders(values):
+    assert measure.worst_max(values) == (3.4, 1)
+
+
+@pytest.mark.parametrize("values", [[1.2, -3.4, 2.0], [2.0, -3.4, 1.2]])
+def test_worst_min_both_orders(values):
+    assert measure.worst_min(values) == (-3.4, 1)
+
+
+@pytest.mark.parametrize("values,expected", [([0.5, -0.8, 0.7], (-0.8, 1)), ([0.7, 0.8, -0.5], (0.8, 1))])
+def test_worst_abs_keeps_sign(values, expected):
+    assert measure.worst_abs(values) == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(RecordError):
+        measure.worst_max([])
+    with pytest.raises(RecordError):
+        measure.worst_max([1.0, float("nan")])
