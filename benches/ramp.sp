@@ -10,7 +10,8 @@ vbench vbench 0 {vdd}
 vref vref 0 {vref}
 iibias vbench ibias {ibias}
 rsource source vin 1k
-rforce vforce 0 1k
+* the idle force pin parked at vdd here and at ground in convert, the two cases of the mux wells
+rforce vforce vbench 1k
 
 xclock clk vbench bench_clock
 xenable en vbench bench_high

@@ -135,13 +135,14 @@ setplot const
 let vh = op1.supply / 2
 let tap15 = 0.85 * 85 / 136
 let tap16 = 0.85 * 88 / 136
-let lop = tap15 - 0.04
-let hip = tap15 + 0.04
-let lon = tap16 - 0.04
-let hin = tap16 + 0.04
+let lop = tap15 - 0.12
+let hip = tap15 + 0.12
+let lon = tap16 - 0.12
+let hin = tap16 + 0.12
 
 * one evaluation from the settled input per step, both slices at once
-repeat 11
+* 12 halvings of 240 mV leave 0.06 mV
+repeat 12
   let midp = (lop + hip) / 2
   let midn = (lon + hin) / 2
   alter @vinp[dc] = $&midp
@@ -166,7 +167,7 @@ end
 * a threshold at either end of the search range is no measurement
 let offset_p_mv = ((lop + hip) / 2 - tap15) * 1000
 let offset_n_mv = ((lon + hin) / 2 - tap16) * 1000
-let edge = 39.5
+let edge = 119.5
 if (abs(offset_p_mv) gt edge) or (abs(offset_n_mv) gt edge)
   echo offset_p_mv = out_of_range
   echo offset_n_mv = out_of_range
