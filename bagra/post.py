@@ -1,6 +1,6 @@
 """Figures of the converter benches from what their decks wrote (signoff's post step).
 
-python3 -m bagra.post convert|ramp|powerdown, run in $SIGNOFF_DIR after the deck.
+python3 -m bagra.post convert|kick|ramp|powerdown, run in $SIGNOFF_DIR after the deck.
 """
 
 import os
@@ -155,6 +155,17 @@ def ramp():
     print(f"nonmonotonic_steps = {result['nonmonotonic_steps']}")
 
 
+def kick_bench():
+    vdd = supply()
+    wave = read_wave(folder() / "wave.txt", BITS + ["source", "vin_int"])
+    samples = stimulus.kick_samples()
+    codes = codes_at(wave, [k for k, _ in samples], vdd)
+    for (edge, want), got in zip(samples, codes):
+        if got != want:
+            print(f"edge {edge}: code {got}, expected {want}")
+    print(f"kick_errors = {int(np.sum(codes != np.array([c for _, c in samples])))}")
+
+
 def powerdown():
     analog = run_log_figure("idd_analog_ua")
     logic = logic_power_mw(folder() / "bagra_logic.vcd")
@@ -164,7 +175,7 @@ def powerdown():
 
 
 def main(argv):
-    benches = {"convert": convert, "ramp": ramp, "powerdown": powerdown}
+    benches = {"convert": convert, "kick": kick_bench, "ramp": ramp, "powerdown": powerdown}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m bagra.post {'|'.join(benches)}", file=sys.stderr)
         return 2

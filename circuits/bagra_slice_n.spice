@@ -1,6 +1,6 @@
 * bagra_slice_n: NMOS-input comparator slice for taps 16 to 31, with its three ladder units
 
-.subckt bagra_slice_n vin tap_lo tap_hi clkp clkn en q vdd vss
+.subckt bagra_slice_n vin tap_lo tap_hi clkp clkn en q vdd vss wpair=48u ngpair=12
 
 * ladder segment
 XR1 tap_lo lad1 vss rppd w=10u l=1u b=0  $ ladder unit, 1/136 of vrefp
@@ -12,15 +12,21 @@ XR3 lad2 tap_hi vss rppd w=10u l=1u b=0  $ ladder unit
 * code 1, tt), enough to make that slice decide wrong.
 XCT tap_hi vss cap_cmim w=11.6u l=11.6u  $ about 0.2 pF, tap_hi then moves by 0.3 mV
 
-* Input pair with grounded sources. Its drains xa, xb sit at vss in reset and return there
-* once the latch has decided, so the pair's gate charge is the same before and after
-* evaluation and the input node sees little kick.
-XM1 xa vin vss vss sg13_lv_nmos w=48u l=0.13u ng=12  $ 5.3 uA/um at VGS 0.55 V, L 0.13 um, ss_cold: tap 16 in time
-XM2 xb tap_hi vss vss sg13_lv_nmos w=48u l=0.13u ng=12  $ as XM1
+* Input pair with grounded sources. Where the pair conducts, its drains xa, xb sit at vss in
+* reset and return there once the latch has decided, so the pair's gate charge is the same
+* before and after evaluation and the input node sees little kick.
+XM1 xa vin vss vss sg13_lv_nmos w={wpair} l=0.13u ng={ngpair}  $ 48 um: 5.3 uA/um at VGS 0.55 V, L 0.13 um, ss_cold, tap 16 in time
+XM2 xb tap_hi vss vss sg13_lv_nmos w={wpair} l=0.13u ng={ngpair}  $ as XM1
+
+* Cascodes, gates on vdd. Below about 0.5 V the vin-side device is off, and without them its
+* floating drain carried the latch's swings onto vin_int, which moved slice 1's threshold
+* 12 mV low in the array (tt). We keep them small because ya shares its charge with ka.
+XK1 ka vdd xa vss sg13_lv_nmos w=2u l=0.13u  $ 8 um lost the full-scale fall at tap 16, ss_cold
+XK2 kb vdd xb vss sg13_lv_nmos w=2u l=0.13u  $ as XK1
 
 * regenerative latch, clock switches between the outputs and the NMOS half
-XM3 ma yb xa vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 16 um bought little offset, so kept small
-XM4 mb ya xb vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as XM3
+XM3 ma yb ka vss sg13_lv_nmos w=4u l=0.13u ng=2  $ 16 um bought little offset, so kept small
+XM4 mb ya kb vss sg13_lv_nmos w=4u l=0.13u ng=2  $ as XM3
 XS1 ya clkp ma vss sg13_lv_nmos w=6u l=0.13u ng=2  $ 1.5x XM3, adds little series resistance
 XS2 yb clkp mb vss sg13_lv_nmos w=6u l=0.13u ng=2  $ as XS1
 XM5 ya yb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  $ half of XM3, only restores the high side

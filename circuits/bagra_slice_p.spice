@@ -1,6 +1,6 @@
 * bagra_slice_p: PMOS-input comparator slice for taps 1 to 15, with its three ladder units
 
-.subckt bagra_slice_p vin tap_lo tap_hi clkp clkn en vwell q vdd vss
+.subckt bagra_slice_p vin tap_lo tap_hi clkp clkn en vwell q vdd vss wpair=20u ngpair=5
 
 * ladder segment
 XR1 tap_lo lad1 vss rppd w=10u l=1u b=0  $ ladder unit, 1/136 of vrefp
@@ -12,14 +12,19 @@ XR3 lad2 tap_hi vss rppd w=10u l=1u b=0  $ ladder unit
 * code 1, tt), enough to make that slice decide wrong.
 XCT tap_hi vss cap_cmim w=11.6u l=11.6u  $ about 0.2 pF, tap_hi then moves by 0.3 mV
 
-* Input pair with its sources on vdd and its n-well on vwell. Its drains xa, xb sit at vdd
-* in reset and return there once the latch has decided.
-XM1 xa vin vdd vwell sg13_lv_pmos w=20u l=0.13u ng=5  $ 1.5 uA/um at VSG 0.55 V, L 0.13 um, ss_cold: tap 15 in time
-XM2 xb tap_hi vdd vwell sg13_lv_pmos w=20u l=0.13u ng=5  $ as XM1
+* Input pair with its sources on vdd and its n-well on vwell. Where the pair conducts, its
+* drains xa, xb sit at vdd in reset and return there once the latch has decided.
+XM1 xa vin vdd vwell sg13_lv_pmos w={wpair} l=0.13u ng={ngpair}  $ 20 um: 1.5 uA/um at VSG 0.55 V, L 0.13 um, ss_cold, tap 15 in time
+XM2 xb tap_hi vdd vwell sg13_lv_pmos w={wpair} l=0.13u ng={ngpair}  $ as XM1
+
+* Cascodes, gates on vss. Above about 0.6 V the vin-side device is off, and without them its
+* floating drain carried the latch's swings onto vin_int, which shifted slice 31's threshold.
+XK1 ka vss xa vdd sg13_lv_pmos w=4u l=0.13u  $ tap 15 in 1.32 ns at ss_cold
+XK2 kb vss xb vdd sg13_lv_pmos w=4u l=0.13u  $ as XK1
 
 * regenerative latch, clock switches between the outputs and the PMOS half
-XM3 ma yb xa vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ 16 um bought little offset, so kept small
-XM4 mb ya xb vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ as XM3
+XM3 ma yb ka vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ 16 um bought little offset, so kept small
+XM4 mb ya kb vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ as XM3
 XS1 ya clkn ma vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ 1.5x XM3, adds little series resistance
 XS2 yb clkn mb vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ as XS1
 XM5 ya yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ half of XM3, only restores the low side

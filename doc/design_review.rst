@@ -33,8 +33,8 @@ First review
    * - R4
      - At evaluation the N kind pulls the input node down through its gate capacitance and the P kind pushes it up. The unbalanced charge on 1.5 pF is tens of millivolts and takes about 2 ns to recover.
      - blocks the specification
-     - The kick of each slice is cancelled inside the slice (see S2 below), and the model takes each kind's systematic shift in the array.
-     - convert.vin_kick_mv at mid-codes 1 and 29; ramp DNL at codes 15 and 16
+     - The slices do not rely on the kinds cancelling. Each input pair is isolated from its latch by a cascode and sized to the gate drive it sees (see S2 below). The model will take each kind's systematic shift in the array.
+     - convert.vin_kick_mv at mid-codes 1 and 29; kick bench (row kick_errors); ramp DNL at codes 15 and 16
    * - R5
      - The ramp overruns a run's default 30 minutes. A macro cycle costs about 7 s, so the 256-cycle ramp takes 33 to 36 minutes, and CI about 420 core-minutes.
      - costs CI time
@@ -77,9 +77,9 @@ Second review
      - With the PMOS wells on the switched signal in both gates, the gate that is off forward-biases a junction. At 125 C with vin at 0.85 V and vforce grounded, the off device's well junction conducts and pulls the input node down by more than 5 LSB. Parking vforce at vdd with vin at 0.25 V pulls it up instead, and test mode has the same fault with the pins exchanged.
      - blocks the specification
      - Each PMOS well is switched to its signal only while its gate is on, and to vdd while it is off.
-     - inmux bench, idle_error_mv with the idle pin at 0 V and at vdd (row mux_idle_error)
+     - inmux bench, idle_error_mv with the idle pin at 0 V and at vdd at every corner (row mux_idle_error); the convert bench parks vforce at 0 V and the ramp and kick benches at vdd, each through 1 kOhm. The testmode bench, with vin idle at both levels, comes with the test-mode controller (signoff/pending).
    * - S2
      - The kick of the upper taps is about 112 fC an evaluation. With the input near 0.8 V the other gates of those pairs draw about as much from the input node, which is 75 mV (4 LSB) on 1.5 pF, and about 2.5 LSB remains at the decision through 3 kOhm. The P slices cannot cancel it there, and near 0.25 V the sign flips. Single-slice benches do not show it.
      - blocks the specification
-     - See the slice description in the datasheet for the cancellation used.
-     - all 31 slices with the mux and 1 kOhm at codes 1, 16 and 30 (runs/risk), and convert.vin_kick_mv
+     - The case held in the whole converter at tt, though not as worked. An input pair that is off or barely on leaves its drain floating, and the latch moved that drain and, through the gate-drain capacitance, the input node, by 8 to 30 mV. Codes 0 to 5 were lost. Each pair now reaches its latch through a cascode with its gate on the rail, which parks an off device's drain at the cascode's cut-off, and the pairs away from mid-rail are narrower (8 um P at taps 1 to 10, 16 um N at taps 19 to 31). Each tap carries 0.2 pF against its own slice's kick. Every slice tried now switches within 5 mV of its tap in the array.
+     - kick bench, a quarter of a code either side of taps 1, 16 and 30 at every corner (row kick_errors); convert.code_errors (rows function_tt and function); runs/slices/array_kick.md

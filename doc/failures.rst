@@ -38,3 +38,21 @@ Mux on-resistance margin
 
 A dc sweep lost its point
    A two-source .dc sweep from 0 to 1.08 V in one step of 1.08 V gave a single point at ss_cold through rounding. The idle-pin cases are now separate sweeps at 0 V and at vdd.
+
+Slices flipped on alternate cycles
+   With one inverter after each latch node, a slice at a steady input decided high and low on alternate cycles. The latch nodes hover near mid-rail before they split, and the SR latch's load, which depends on its state, reached them unequally (through the inverter's Miller capacitance), moving the threshold by up to 40 mV. Two equal kit inverters on each side now give both nodes the same load until they split.
+
+A tap moved with its own slice's kick
+   Slice 2 decided wrong at code 1 (tt) because its tap, with about 1 kOhm of ladder behind it and little capacitance, moved by 9 mV when its own input pair switched. Each slice now puts 0.2 pF of cap_cmim on its tap, which leaves 0.3 mV.
+
+Input pairs that were off kicked the input node
+   Codes 0 and 1 read one high at tt. Below about 0.5 V the N slices' vin-side devices are off or barely on, so their drains floated and followed the latch at reset and at evaluation, and 16 of them moved vin_int by 8 to 30 mV through their gate-drain capacitance while slices 1 and 2 decided. Slice 1's threshold sat 12 mV under its tap. The P slices do the same above 0.6 V. Each pair now reaches its latch through a cascode with its gate on the rail, which holds an off device's drain at the cascode's cut-off. That cured the ends of the span but lost codes 2 to 5, where the 48 um N pairs are partly on, so the pairs away from mid-rail are narrower (8 um P at taps 1 to 10, 16 um N at 19 to 31). The runs are in runs/slices/array_kick.md.
+
+Cascodes too wide at ss_cold
+   With 8 um cascodes, slice 16 decided high with 0.25 V in at ss_cold. The latch node shares its charge with the cascode's node at evaluation, and with the tap-side device barely on the latch decided on that sharing. 2 um N and 4 um P cascodes decide the full-scale case in 0.86 ns.
+
+Wrong codes after a full-span input step
+   The convert staircase first went from mid-code 29 straight to code 0. The 1 kOhm source, the mux and about 2 pF on vin_int had not settled within half a code at the first counted sample, 7.5 ns after the step, so code 0 read one high. The staircase now runs from code 31 down, so no step exceeds two codes.
+
+Offset search too narrow
+   The slice-offset bench searched 30 mV either side of the tap, and some mismatch samples lay outside, which gave no figure. It now searches 120 mV either side in 12 halvings and still reports a threshold at the edge of that range as no measurement.

@@ -8,18 +8,20 @@ through `signoff sim signoff/bagra.toml BENCH --corner ss_cold`, schematic netli
 | Cut | P kind, tap 15 | N kind, tap 16 | Limit |
 |---|---|---|---|
 | first cut | 1.615 ns | 0.598 ns | 1.6 ns |
-| present cut (run of 2026-12-25) | 1.251 ns | 0.737 ns | 1.6 ns |
+| cut before the cascodes (run of 2026-12-25) | 1.251 ns | 0.737 ns | 1.6 ns |
+| present cut, with cascodes (run of 2026-12-25) | 1.324 ns | 0.860 ns | 1.6 ns |
 
 The first cut's P kind missed the limit by 15 ps at ss_cold. The first cut's netlist and log
 were not kept, only the two figures printed by the bench. The slices then went through several
-cuts whose every step was not recorded; the present cut (circuits/bagra_slice_p.spice and
-bagra_slice_n.spice) has grounded-source input pairs of 20/0.13 um (P, five fingers) and
-48/0.13 um (N, twelve fingers) under a latch with its clock switches inside it, sized from the
-ss_cold current density of the tables (1.5 and 5.3 uA/um at 0.55 V of gate drive). The N kind
-reads 0.14 ns slower than on the first cut; the present cut puts two kit inverters on each side
-between the latch and the SR latch (see doc/failures.rst, "Slices flipped on alternate cycles"),
-and the cause of the difference was not separated. The present
-figures at tt are 0.433 and 0.334 ns.
+cuts whose every step was not recorded. The cut before the cascodes had grounded-source input
+pairs of 20/0.13 um (P, five fingers) and 48/0.13 um (N, twelve fingers) under a latch with
+its clock switches inside it, sized from the ss_cold current density of the tables (1.5 and
+5.3 uA/um at 0.55 V of gate drive), and two kit inverters on each side between the latch and
+the SR latch (see doc/failures.rst, "Slices flipped on alternate cycles"). The present cut adds
+a cascode between each input device and the latch (4 um P, 2 um N) and narrows the pairs away
+from mid-rail (runs/slices/array_kick.md); the slices that the decision bench times (taps 15,
+16 and 17) keep their 20 and 48 um pairs. The N figure is now set by the full-scale case. The
+present figures at tt are in the README.
 
 ## Mux on-resistance (design review R3)
 
