@@ -53,6 +53,7 @@ signoff: build
 # whole converter at one corner, printing the codes
 sim: build
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+	$(PYTHON) -m bagra.post codes build/signoff/bagra.sim.convert/spec/convert/$(CORNER) $(CORNER)
 
 clean:
 	rm -rf build/tables build/logic build/synth build/signoff

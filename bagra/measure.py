@@ -45,16 +45,16 @@ def _check_codes(codes):
 def ramp_figures(codes):
     """DNL by code density on a rising ramp, normalised to the ideal 8 samples a code.
 
-    A fall of one code between samples is counted as a non-monotonic step. A larger
-    fall, or more falls than rises, means the record is not a rising ramp (out of
-    order), which is an error.
+    Every fall between samples counts as a non-monotonic step, whatever its size. A record
+    whose codes do not follow the ramp (correlation with the sample number under 0.5, as in
+    a reversed or shuffled record) is an error.
     """
     codes = _check_codes(codes)
     if len(codes) != RAMP_SAMPLES:
         raise RecordError(f"expected {RAMP_SAMPLES} samples, got {len(codes)}")
     steps = np.diff(codes)
-    if np.any(steps < -1) or np.sum(steps < 0) > np.sum(steps > 0):
-        raise RecordError("codes fall where a rising ramp is expected: the record is out of order")
+    if np.ptp(codes) == 0 or np.corrcoef(np.arange(len(codes)), codes)[0, 1] < 0.5:
+        raise RecordError("codes do not follow a rising ramp: the record is out of order")
     counts = np.bincount(codes, minlength=CODES)
     dnl = counts[1:CODES - 1] / PER_CODE - 1.0
     return {

@@ -1,11 +1,13 @@
 """Figures of the converter benches from what their decks wrote (signoff's post step).
 
-python3 -m bagra.post convert|kick|ramp|powerdown, run in $SIGNOFF_DIR after the deck.
+python3 -m bagra.post convert|kick|ramp|powerdown, run in $SIGNOFF_DIR after the deck, and
+python3 -m bagra.post codes RUN_FOLDER CORNER, which prints the codes of a convert run.
 """
 
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -128,7 +130,6 @@ def convert():
     last = samples[0][0] - 2
     hold = list(range(first, last + 1))
     times = [stimulus.edge(k + stimulus.LATENCY) for k in hold]
-    wake, settled = measure.wakeup(times, codes_at(wave, hold, vdd), t_enable, 0)
 
     staircase_one = [k for k, code in samples if code == 1]
     kick_mv = max(kick(wave, hold[-4:]), kick(wave, staircase_one))
@@ -136,8 +137,17 @@ def convert():
     analog = run_log_figure("power_analog_mw")
     logic = logic_power_mw(folder() / "bagra_logic.vcd")
     print(f"code_errors = {errors}")
-    print(f"settled_code = {settled}")
-    print(f"wakeup_ns = {wake * 1e9:.3f}")
+
+    # A wake-up that breaks the extractor's start rule leaves wakeup_ns unprinted, so its
+    # row reads as not measured while the other figures of the run still count.
+    hold_codes = codes_at(wave, hold, vdd)
+    try:
+        wake, settled = measure.wakeup(times, hold_codes, t_enable, 0)
+        print(f"settled_code = {settled}")
+        print(f"wakeup_ns = {wake * 1e9:.3f}")
+    except RecordError as error:
+        print(f"wake-up not measured: {error}; codes after enable: "
+              f"{' '.join(str(code) for code in hold_codes[:12])}", file=sys.stderr)
     print(f"vin_kick_mv = {kick_mv:.3f}")
     print(f"power_logic_mw = {logic:.4f}")
     print(f"power_mw = {analog + logic:.4f}")
@@ -174,8 +184,28 @@ def powerdown():
     print(f"idd_ua = {analog + logic_ua:.4f}")
 
 
+def staircase_codes(run_folder, corner):
+    """Print the convert staircase as read, expected code against output code."""
+    limits = tomllib.loads((ROOT / "signoff" / "bagra.limits.toml").read_text())
+    vdd = next(c["vdd"] for c in limits["corner"] if c["name"] == corner)
+    wave = read_wave(Path(run_folder) / "wave.txt", BITS + ["source", "vin_int", "en"])
+    samples = stimulus.convert_samples()
+    codes = codes_at(wave, [k for k, _ in samples], vdd)
+    print("edge  input V  expected  code")
+    for (edge, want), got in zip(samples, codes):
+        level = float(sample(wave, "source", stimulus.edge(edge))[0])
+        print(f"{edge:4d}  {level:.4f}  {want:8d}  {got:4d}{'' if got == want else '  wrong'}")
+
+
 def main(argv):
     benches = {"convert": convert, "kick": kick_bench, "ramp": ramp, "powerdown": powerdown}
+    if len(argv) == 4 and argv[1] == "codes":
+        try:
+            staircase_codes(argv[2], argv[3])
+        except (RecordError, StopIteration) as error:
+            print(f"codes failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m bagra.post {'|'.join(benches)}", file=sys.stderr)
         return 2

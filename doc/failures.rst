@@ -56,3 +56,12 @@ Wrong codes after a full-span input step
 
 Offset search too narrow
    The slice-offset bench searched 30 mV either side of the tap, and some mismatch samples lay outside, which gave no figure. It now searches 120 mV either side in 12 halvings and still reports a threshold at the edge of that range as no measurement.
+
+Measurement
+-----------
+
+The DNL extractor refused a real ramp
+   A ramp at tt with mismatch fell by two codes once, where a slice with a large offset swapped places with its neighbour, and the extractor treated any fall of more than one code as a record out of order, so the run gave no figures. Every fall now counts as a non-monotonic step, and only a record whose codes do not follow the sample number (correlation under 0.5, as in a reversed or shuffled record) is refused.
+
+One unmeasurable figure voided a whole convert run
+   At ff_hot the reference buffer overshoots after enable and the first valid code is 30, so the wake-up extractor refuses the run, as the plan requires. The post step then printed nothing, and the staircase's code errors and the power were lost with the wake-up. It now leaves out only wakeup_ns, whose row then reads as not measured.

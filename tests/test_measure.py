@@ -49,16 +49,26 @@ def test_codes_out_of_order_fail():
     codes = measure.codes_from_thresholds(ideal_thresholds(), measure.ramp_inputs())
     with pytest.raises(RecordError):
         measure.ramp_figures(codes[::-1])
-    shuffled = codes.copy()
-    shuffled[[20, 200]] = shuffled[[200, 20]]
+    shuffled = np.random.default_rng(5).permutation(codes)
     with pytest.raises(RecordError):
         measure.ramp_figures(shuffled)
+    with pytest.raises(RecordError):
+        measure.ramp_figures(np.full(measure.RAMP_SAMPLES, 7))
 
 
 def test_one_code_fall_is_a_nonmonotonic_step():
     codes = measure.codes_from_thresholds(ideal_thresholds(), measure.ramp_inputs())
     codes[80] = codes[79] - 1
     assert measure.ramp_figures(codes)["nonmonotonic_steps"] == 1
+
+
+def test_large_fall_is_one_nonmonotonic_step():
+    # a comparator far off its tap makes the code drop by more than one for a while
+    codes = measure.codes_from_thresholds(ideal_thresholds(), measure.ramp_inputs())
+    codes[120:124] = codes[119] - 3
+    figures = measure.ramp_figures(codes)
+    assert figures["nonmonotonic_steps"] == 1
+    assert figures["missing_codes"] == 0
 
 
 def _agreement(shift_low, shift_high):

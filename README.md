@@ -13,11 +13,39 @@ bagra is a 5-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices o
  31 SR-latch outputs ── kit inverters ── bagra_logic (encoder) ── d[4:0]
 ```
 
-Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. Slice k compares the input with tap k (0.25 V + k LSB). The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground and every latch is held with q low.
+Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. The comparator is a latch under a grounded-source input pair, PMOS for taps 1 to 15 and NMOS for 16 to 31, which reaches the latch through cascodes. The pairs are 20 um (P) and 48 um (N) near mid-rail and 8 um (P, taps 1 to 6) and 16 um (N, taps 19 to 31) away from it, so that the charge they kick onto vin_int stays small at every input level. Slice k compares the input with tap k (0.25 V + k LSB). The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground and every latch is held with q low.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet), from runs of `signoff sim signoff/bagra.toml BENCH --corner CORNER` made on 2026-12-25 on the present circuits, one bench at one corner at a time. The ramp figures were recomputed from those runs' codes with the present DNL extractor, and the ff_hot convert figures with the present convert post step on that run's waveform. CI runs all of it again with `signoff run`. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| offset_sigma_p (40 mismatch samples) | at most 3.5 mV | not measured (34.5 mV from 39 samples) | 4.86 mV | not measured (66 mV from 17 samples) | open |
+| offset_sigma_n (40 mismatch samples) | at most 3.5 mV | not measured (29.5 mV from 39 samples) | 9.22 mV | not measured (47 mV from 17 samples) | open |
+| decision_time_p | at most 1.6 ns | 0.504 ns | 1.324 ns | 0.356 ns | met |
+| decision_time_n | at most 1.6 ns | 0.386 ns | 0.860 ns | 0.283 ns | met |
+| function_tt (code errors, staircase) | 0 | 0 | | | met |
+| function (code errors, staircase) | 0 | 0 | 0 | 0 | met |
+| testmode | 0 scan errors | not built | not built | not built | open |
+| ramp_dnl (2 mismatch samples) | at most 0.85 LSB | 5.75 LSB | 3.63 LSB | 12.1 LSB | open |
+| ramp_missing_codes | 0 | 19 | 9 | 22 | open |
+| ramp_monotonic | 0 | 1 | 1 | 3 | open |
+| wakeup | at most 150 ns | 42.3 ns | 32.3 ns | not measured (first valid code 30) | open |
+| power | at most 4.5 mW | 1.744 mW (analog 1.344, logic 0.400) | | | met |
+| powerdown_current (stretch) | at most 2 uA | 321 uA (analog -9.5, logic 330.5) | | | missed, gates nothing |
+| buffer_phase_margin | at least 60 deg | 65.0 deg | 64.5 deg | 66.6 deg | met |
+| buffer_startup | at most 150 ns | 32.6 ns | 36.0 ns | 37.8 ns | met |
+| enob, enob_stretch | at least 4.5 (4.7) bit | model not built | | | open |
+| model_agreement | at most 0.25 LSB | model not built | | | open |
+| logic_bench, logic_bench_checks, logic_reset | 0 failures, at least 1 check, 0 unknowns | 0, 945, 0 | | | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | flow not built | | | open |
+| mux_ron (own row) | at most 2000 Ohm | 158 Ohm | 1251 Ohm | 72 Ohm | met |
+| mux_idle_error (own row) | at most 1.875 mV | 0.0012 mV | 0.00004 mV | 0.358 mV | met |
+| kick_errors (own row) | 0 | 0 | 0 | 0 | met |
+| latch_start_convert, latch_start_powerdown (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+
+The worst of the two mismatch samples is given for the ramp rows. The slice offsets are the design's main open problem: they come from the comparator's tailless input pair, which has little gain at tt and ff (runs/slices/offset.md), and they also set the ramp rows. The 20-cycle timing and the ramp's CPU time are in runs/cpu.
 
 ## Running it
 
@@ -27,7 +55,7 @@ Set up once and build the tables, the logic's co-simulation image and its netlis
 make build
 ```
 
-Run the whole converter at one corner (tt, ss_cold or ff_hot). It wakes the macro at mid-code 29, steps the input over every code and prints the code errors, wake-up time, kick and power:
+Run the whole converter at one corner (tt, ss_cold or ff_hot). It wakes the macro at mid-code 29, steps the input down over every code from 31 to 0, prints the code errors, wake-up time, kick and power, and then lists every counted sample with its input, expected code and output code:
 
 ```
 make sim CORNER=tt
@@ -41,7 +69,7 @@ make test
 
 It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator) and then `signoff run signoff/bagra.toml`, which runs every bench at every corner of the specification and holds each figure to its limit. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
-Other targets: `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf) and `make logic-bench` (the encoder's self-checking Icarus bench).
+Other targets: `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf) and `make logic-bench` (the encoder's self-checking Icarus bench). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
 
 ## Layout of the tree
 

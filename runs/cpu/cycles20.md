@@ -4,6 +4,6 @@ Written by scripts/time_cycles.py: benches/ramp.sp cut to 100 ns (20 clock cycle
 
 | Corner | CPU time, 20 cycles | Expected ramp CPU time | Load average at start |
 |---|---|---|---|
-| tt | 114.9 s | 25.2 min | 1.0 |
-| ss_cold | 114.1 s | 25.0 min | 1.1 |
-| ff_hot | 102.1 s | 22.4 min | 1.0 |
+| tt | 115.2 s | 25.2 min | 1.0 |
+| ss_cold | 117.9 s | 25.8 min | 1.9 |
+| ff_hot | 117.2 s | 25.7 min | 1.1 |
