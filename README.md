@@ -17,20 +17,20 @@ Each slice holds one comparator with its SR latch and three units of the 136-uni
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet), from runs of `signoff sim signoff/bagra.toml BENCH --corner CORNER` made on 2026-12-25 on the present circuits, one bench at one corner at a time. The ramp figures were recomputed from those runs' codes with the present DNL extractor, and the ff_hot convert figures with the present convert post step on that run's waveform. CI runs all of it again with `signoff run`. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
+All figures come from the schematic (no layout is drawn yet). The CI run of commit 51c5409 (`signoff run signoff/bagra.toml` inside `.ci/run`, 2026-12-25) gave every figure of the rows that it judges. The rows with mismatch samples (slice offset and ramp) are judged at tt alone; their ss_cold and ff_hot figures come from single runs of `signoff sim signoff/bagra.toml BENCH --corner CORNER` on the same circuits, and the ff_hot ramp figures were recomputed from that run's codes with the present DNL extractor. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| offset_sigma_p (40 mismatch samples) | at most 3.5 mV | not measured (34.5 mV from 39 samples) | 4.86 mV | not measured (66 mV from 17 samples) | open |
-| offset_sigma_n (40 mismatch samples) | at most 3.5 mV | not measured (29.5 mV from 39 samples) | 9.22 mV | not measured (47 mV from 17 samples) | open |
+| offset_sigma_p (40 mismatch samples, judged at tt) | at most 3.5 mV | not measured (34.5 mV from 39 samples) | 4.86 mV | not measured (66 mV from 17 samples) | open |
+| offset_sigma_n (40 mismatch samples, judged at tt) | at most 3.5 mV | not measured (29.5 mV from 39 samples) | 9.22 mV | not measured (47 mV from 17 samples) | open |
 | decision_time_p | at most 1.6 ns | 0.504 ns | 1.324 ns | 0.356 ns | met |
 | decision_time_n | at most 1.6 ns | 0.386 ns | 0.860 ns | 0.283 ns | met |
 | function_tt (code errors, staircase) | 0 | 0 | | | met |
 | function (code errors, staircase) | 0 | 0 | 0 | 0 | met |
 | testmode | 0 scan errors | not built | not built | not built | open |
-| ramp_dnl (2 mismatch samples) | at most 0.85 LSB | 5.75 LSB | 3.63 LSB | 12.1 LSB | open |
-| ramp_missing_codes | 0 | 19 | 9 | 22 | open |
-| ramp_monotonic | 0 | 1 | 1 | 3 | open |
+| ramp_dnl (2 mismatch samples, judged at tt) | at most 0.85 LSB | 5.75 LSB | 3.63 LSB | 12.1 LSB | open |
+| ramp_missing_codes (judged at tt) | 0 | 19 | 9 | 22 | open |
+| ramp_monotonic (judged at tt) | 0 | 1 | 1 | 3 | open |
 | wakeup | at most 150 ns | 42.3 ns | 32.3 ns | not measured (first valid code 30) | open |
 | power | at most 4.5 mW | 1.744 mW (analog 1.344, logic 0.400) | | | met |
 | powerdown_current (stretch) | at most 2 uA | 321 uA (analog -9.5, logic 330.5) | | | missed, gates nothing |
@@ -49,9 +49,11 @@ The worst of the two mismatch samples is given for the ramp rows. The slice offs
 
 ## Running it
 
-Set up once and build the tables, the logic's co-simulation image and its netlist:
+Set up once (a Python environment with numpy, scipy, matplotlib and pytest, as CI makes it), then build the tables, the logic's co-simulation image and its netlist:
 
 ```
+python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest
+export PATH=$PWD/build/venv/bin:$PATH
 make build
 ```
 
@@ -67,7 +69,7 @@ The test command, which CI runs after the build, is:
 make test
 ```
 
-It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator) and then `signoff run signoff/bagra.toml`, which runs every bench at every corner of the specification and holds each figure to its limit. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator, the stimulus schedules) and then `signoff run signoff/bagra.toml`, which runs every bench at every corner of the specification and holds each figure to its limit. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. A whole CI run took 25 minutes on eight cores, most of it the two ramp runs at tt (runs/cpu).
 
 Other targets: `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf) and `make logic-bench` (the encoder's self-checking Icarus bench). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
 
