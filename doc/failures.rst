@@ -46,7 +46,7 @@ A tap moved with its own slice's kick
    Slice 2 decided wrong at code 1 (tt) because its tap, with about 1 kOhm of ladder behind it and little capacitance, moved by 9 mV when its own input pair switched. Each slice now puts 0.2 pF of cap_cmim on its tap, which leaves 0.3 mV.
 
 Input pairs that were off kicked the input node
-   Codes 0 and 1 read one high at tt. Below about 0.5 V the N slices' vin-side devices are off or barely on, so their drains floated and followed the latch at reset and at evaluation, and 16 of them moved vin_int by 8 to 30 mV through their gate-drain capacitance while slices 1 and 2 decided. Slice 1's threshold sat 12 mV under its tap. The P slices do the same above 0.6 V. Each pair now reaches its latch through a cascode with its gate on the rail, which holds an off device's drain at the cascode's cut-off. That cured the ends of the span but lost codes 2 to 5, where the 48 um N pairs are partly on, so the pairs away from mid-rail are narrower (8 um P at taps 1 to 10, 16 um N at 19 to 31). The runs are in runs/slices/array_kick.md.
+   Codes 0 and 1 read one high at tt. Below about 0.5 V the N slices' vin-side devices are off or barely on, so their drains floated and followed the latch at reset and at evaluation, and 16 of them moved vin_int by 8 to 30 mV through their gate-drain capacitance while slices 1 and 2 decided. Slice 1's threshold sat 12 mV under its tap. The P slices do the same above 0.6 V. Each pair now reaches its latch through a cascode with its gate on the rail, which holds an off device's drain at the cascode's cut-off. That cured the ends of the span but lost codes 2 to 5, where the 48 um N pairs are partly on, so the pairs away from mid-rail are narrower. With 8 um P pairs up to tap 10 codes 7 to 9 were lost instead, the other way round; 8 um P pairs at taps 1 to 6 and 16 um N pairs at 19 to 31 lose none at any corner. The runs are in runs/slices/array_kick.md.
 
 Cascodes too wide at ss_cold
    With 8 um cascodes, slice 16 decided high with 0.25 V in at ss_cold. The latch node shares its charge with the cascode's node at evaluation, and with the tap-side device barely on the latch decided on that sharing. 2 um N and 4 um P cascodes decide the full-scale case in 0.86 ns.

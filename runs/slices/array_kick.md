@@ -28,7 +28,24 @@ Each cell gives the interval that holds the slice's threshold, from the levels t
 | Cascodes of 8 um | -4 to -2 mV | | | | | | -6 to -4 mV |
 | Cascodes of 4 um (P) and 2 um (N) | -3 to 0 mV | above +9 mV | above +9 mV | | | | -9 to -6 mV |
 | Same, with 8 um P pairs at taps 1 to 12 and 16 um N pairs at 19 to 31 | -5 to 0 mV | -5 to 0 mV | -5 to 0 mV | -5 to 0 mV | -5 to 0 mV | 0 to +5 mV | |
-| Same, 8 um P pairs at taps 1 to 10 only (present cut) | -5 to 0 mV | -5 to 0 mV | -5 to 0 mV | | | 0 to +5 mV | |
+| Same, 8 um P pairs at taps 1 to 10 | -5 to 0 mV | -5 to 0 mV | -5 to 0 mV | | | 0 to +5 mV | |
+
+The last cut in that table lost codes 7 to 9 in the whole converter at tt, so the narrow P
+pairs were tried over other ranges, at slices 6 to 10.
+
+| Cut | Slice 2 | Slice 6 | Slice 7 | Slice 8 | Slice 9 | Slice 10 | Others |
+|---|---|---|---|---|---|---|---|
+| 8 um P pairs at taps 1 to 10 | | | | -12 to -8 mV | | -12 to -8 mV | slice 12 -4 to 0 mV |
+| Same, N pairs at taps 16 to 18 also 16 um | | | | below -9 mV | | below -9 mV | slices 14 and 17 -5 to 0 mV |
+| Same as the first row, N pairs at taps 19 to 31 8 um | | | | -8 to -4 mV | | below -8 mV | slice 30 above +4 mV |
+| Same as the first row, 0.6 pF on each tap | | | | below -5 mV | | below -5 mV | slices 1, 5, 12, 14, 17, 30 within 5 mV |
+| 8 um P pairs at taps 1 to 6 (present cut) | -6 to +6 mV | -6 to +6 mV | -6 to +6 mV | | -6 to +6 mV | | |
+
+With the N slices of the first of those cuts fed from a separate source, slice 10 no longer
+switched 4 mV below its tap, so the N slices' kick set these shifts too. How it splits between the kinds
+depends on the level, and the present cut balances it at tt. The whole converter then reads
+the staircase with no wrong code at tt, ss_cold and ff_hot, and the kick bench reads no wrong
+code a quarter of a code either side of taps 1, 16 and 30 at the three corners.
 
 With the N slices on a separate source, slice 1 was close to its tap, so the error came from
 the N slices. Below about 0.5 V their vin-side device is off or barely on, and its drain
