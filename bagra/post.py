@@ -114,6 +114,12 @@ def run_log():
     return text
 
 
+def sampled_codes(wave, samples, vdd):
+    """Output codes at the (edge, expected code) samples, and the expected codes."""
+    codes = codes_at(wave, [k for k, _ in samples], vdd)
+    return codes, np.array([code for _, code in samples])
+
+
 def run_log_figure(name):
     return figures(run_log(), [name])[name]
 
@@ -122,8 +128,8 @@ def convert():
     vdd = supply()
     wave = read_wave(folder() / "wave.txt", BITS + ["source", "vin_int", "en"])
     samples = stimulus.convert_samples()
-    codes = codes_at(wave, [k for k, _ in samples], vdd)
-    errors = int(np.sum(codes != np.array([c for _, c in samples])))
+    codes, expected = sampled_codes(wave, samples, vdd)
+    errors = int(np.sum(codes != expected))
 
     t_enable = crossing(wave, "en", vdd / 2)
     first = next(k for k in range(1000) if stimulus.edge(k) > t_enable + 0.5e-9)
@@ -169,11 +175,11 @@ def kick_bench():
     vdd = supply()
     wave = read_wave(folder() / "wave.txt", BITS + ["source", "vin_int"])
     samples = stimulus.kick_samples()
-    codes = codes_at(wave, [k for k, _ in samples], vdd)
+    codes, expected = sampled_codes(wave, samples, vdd)
     for (edge, want), got in zip(samples, codes):
         if got != want:
             print(f"edge {edge}: code {got}, expected {want}")
-    print(f"kick_errors = {int(np.sum(codes != np.array([c for _, c in samples])))}")
+    print(f"kick_errors = {int(np.sum(codes != expected))}")
 
 
 def powerdown():
@@ -190,7 +196,7 @@ def staircase_codes(run_folder, corner):
     vdd = next(c["vdd"] for c in limits["corner"] if c["name"] == corner)
     wave = read_wave(Path(run_folder) / "wave.txt", BITS + ["source", "vin_int", "en"])
     samples = stimulus.convert_samples()
-    codes = codes_at(wave, [k for k, _ in samples], vdd)
+    codes, _ = sampled_codes(wave, samples, vdd)
     print("edge  input V  expected  code")
     for (edge, want), got in zip(samples, codes):
         level = float(sample(wave, "source", stimulus.edge(edge))[0])

@@ -50,9 +50,9 @@ xcc x vrefp cap_cmim w={ccside} l={ccside} $ swarm, cc
 
 * decoupling, 10 pF fixed
 xcd1 vrefp vss cap_cmim w=40.78u l=40.78u $ four 2.5 pF squares
-xcd2 vrefp vss cap_cmim w=40.78u l=40.78u
-xcd3 vrefp vss cap_cmim w=40.78u l=40.78u
-xcd4 vrefp vss cap_cmim w=40.78u l=40.78u
+xcd2 vrefp vss cap_cmim w=40.78u l=40.78u $ as xcd1
+xcd3 vrefp vss cap_cmim w=40.78u l=40.78u $ as xcd1
+xcd4 vrefp vss cap_cmim w=40.78u l=40.78u $ as xcd1
 
 * power-down
 * x parks at ground, so the Miller capacitor starts near its final charge and the output

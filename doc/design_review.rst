@@ -81,5 +81,5 @@ Second review
    * - S2
      - The kick of the upper taps is about 112 fC an evaluation. With the input near 0.8 V the other gates of those pairs draw about as much from the input node, which is 75 mV (4 LSB) on 1.5 pF, and about 2.5 LSB remains at the decision through 3 kOhm. The P slices cannot cancel it there, and near 0.25 V the sign flips. Single-slice benches do not show it.
      - blocks the specification
-     - The case held in the whole converter at tt, though not as worked. An input pair that is off or barely on leaves its drain floating, and the latch moved that drain and, through the gate-drain capacitance, the input node, by 8 to 30 mV. Codes 0 to 5 were lost. Each pair now reaches its latch through a cascode with its gate on the rail, which parks an off device's drain at the cascode's cut-off, and the pairs away from mid-rail are narrower (8 um P at taps 1 to 6, 16 um N at taps 19 to 31, where the two kinds' kicks balance at tt). Each tap carries 0.2 pF against its own slice's kick. The slices tried in the present cut switch within 6 mV of their taps in the array, and no wrong code is read at any corner.
+     - The case held in the whole converter at tt, though not as worked. An input pair that is off or barely on leaves its drain floating, and the latch moved that drain and, through the gate-drain capacitance, the input node, by 8 to 30 mV (schematic at tt, runs/slices/array_kick.md). Codes 0 to 5 were lost in the convert bench at tt. Each pair now reaches its latch through a cascode with its gate on the rail, which parks an off device's drain at the cascode's cut-off, and the pairs away from mid-rail are narrower (8 um P at taps 1 to 6, 16 um N at taps 19 to 31, where the two kinds' kicks balance at tt). Each tap carries 0.2 pF against its own slice's kick. The slices tried in the present cut switch within 6 mV of their taps in the array, and no wrong code is read at any corner.
      - kick bench, a quarter of a code either side of taps 1, 16 and 30 at every corner (row kick_errors); convert.code_errors (rows function_tt and function); runs/slices/array_kick.md

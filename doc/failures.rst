@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building bagra, with its cause and the fix that was made.
+Each entry is a failure met while building bagra, with its cause and the fix that was made. Every figure here comes from the schematic (no layout is drawn yet). Entries that name a bench come from `signoff sim` runs of that bench at the corner given, and the kick entries from the array runs recorded in runs/slices/array_kick.md. The runs behind the entries on the clock driver, the slices flipping and the tap kick were made before the records in runs/ were kept, and their logs are lost; their figures are the ones read off at the time.
 
 Logic and co-simulation
 -----------------------
