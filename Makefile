@@ -1,23 +1,35 @@
 # bagra build and verification targets
 
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/bagra.toml
 CORNER ?= tt
 export TMPDIR := /tmp
 
+# the post steps that signoff starts call python3, so the project's environment goes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_encoder.sv
 
-.PHONY: all build tables logic synth size-refbuf logic-bench test signoff sim clean
+.PHONY: all build venv tables logic synth size-refbuf logic-bench test signoff sim clean
 
 all: build
 
-build: tables logic synth
+build: venv tables logic synth
+
+# Python environment of the measurement code and the model
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 # gm/ID and inverter delay tables at every corner
 tables: build/tables/tt_nmos.csv
 
-build/tables/tt_nmos.csv: scripts/tables.py bagra/spice.py signoff/bagra.limits.toml
+build/tables/tt_nmos.csv: $(VENV)/ready scripts/tables.py bagra/spice.py signoff/bagra.limits.toml
 	$(PYTHON) scripts/tables.py --out build/tables
 
 # logic: co-simulation image for d_cosim, and the synthesised netlist for power
@@ -40,7 +52,7 @@ logic-bench:
 	vvp -n build/logic/tb.vvp
 
 # particle-swarm sizing of the reference buffer, record in runs/size_refbuf
-size-refbuf: tables
+size-refbuf: venv tables
 	$(PYTHON) scripts/size_refbuf.py --particles 10 --iterations 8 --seed 11 --workers 2 --out runs/size_refbuf
 
 test: build
@@ -56,4 +68,4 @@ sim: build
 	$(PYTHON) -m bagra.post codes build/signoff/bagra.sim.convert/spec/convert/$(CORNER) $(CORNER)
 
 clean:
-	rm -rf build/tables build/logic build/synth build/signoff
+	rm -rf build/tables build/logic build/synth build/signoff $(VENV)

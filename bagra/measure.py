@@ -7,6 +7,7 @@ CODES = 2 ** BITS
 LSB = 0.6 / CODES
 RAMP_SAMPLES = 256
 PER_CODE = RAMP_SAMPLES // CODES
+SETTLE_WINDOW = 8
 
 
 class RecordError(ValueError):
@@ -70,13 +71,14 @@ def dnl_error(codes_a, codes_b):
     return float(np.max(np.abs(ramp_figures(codes_a)["dnl"] - ramp_figures(codes_b)["dnl"])))
 
 
-def wakeup(times, codes, t_enable, first_valid):
+def wakeup(times, codes, t_enable, first_valid, target):
     """Time from enable to the first output code after which every code stays within one
-    code of the settled (last) one.
+    code of the settled one, and the settled code.
 
-    times and codes are the output codes in order; first_valid is the index of the first
-    code that comes from a comparison made after enable. That code must be 31, because
-    the reference starts from 0 V.
+    times and codes are the output codes in order, and first_valid is the index of the
+    first code that comes from a comparison made after enable. The settled code is the most
+    common of the last eight. Nothing is asked of the first valid code, because a reference
+    that is up before the first sample gives the pipeline's latency, a true wake-up time.
     """
     times = np.asarray(times, dtype=float)
     codes = _check_codes(codes)
@@ -86,15 +88,17 @@ def wakeup(times, codes, t_enable, first_valid):
         raise RecordError("times are out of order")
     if not 0 <= first_valid < len(codes):
         raise RecordError("no valid code after enable")
-    if codes[first_valid] != CODES - 1:
-        raise RecordError(f"first valid code is {codes[first_valid]}, not {CODES - 1}")
-    settled = codes[-1]
+    if len(codes) - first_valid < SETTLE_WINDOW:
+        raise RecordError(f"fewer than {SETTLE_WINDOW} codes after enable")
+    settled = int(np.bincount(codes[-SETTLE_WINDOW:]).argmax())
+    if abs(settled - target) > 1:
+        raise RecordError(f"settled at code {settled}, more than one code from {target}")
     outside = np.abs(codes[first_valid:] - settled) > 1
     if outside[-1]:
         raise RecordError("the record ends outside the settled code")
     last_bad = np.nonzero(outside)[0]
     index = first_valid + (last_bad[-1] + 1 if len(last_bad) else 0)
-    return float(times[index] - t_enable), int(settled)
+    return float(times[index] - t_enable), settled
 
 
 def worst_max(values):

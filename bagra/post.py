@@ -144,16 +144,16 @@ def convert():
     logic = logic_power_mw(folder() / "bagra_logic.vcd")
     print(f"code_errors = {errors}")
 
-    # A wake-up that breaks the extractor's start rule leaves wakeup_ns unprinted, so its
-    # row reads as not measured while the other figures of the run still count.
+    # A wake-up that the extractor refuses leaves wakeup_ns unprinted, so its row reads as
+    # not measured while the other figures of the run still count.
     hold_codes = codes_at(wave, hold, vdd)
     try:
-        wake, settled = measure.wakeup(times, hold_codes, t_enable, 0)
+        wake, settled = measure.wakeup(times, hold_codes, t_enable, 0, stimulus.WAKE_CODE)
         print(f"settled_code = {settled}")
         print(f"wakeup_ns = {wake * 1e9:.3f}")
     except RecordError as error:
         print(f"wake-up not measured: {error}; codes after enable: "
-              f"{' '.join(str(code) for code in hold_codes[:12])}", file=sys.stderr)
+              f"{' '.join(str(code) for code in hold_codes[:16])}", file=sys.stderr)
     print(f"vin_kick_mv = {kick_mv:.3f}")
     print(f"power_logic_mw = {logic:.4f}")
     print(f"power_mw = {analog + logic:.4f}")

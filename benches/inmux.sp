@@ -1,4 +1,5 @@
-bagra inmux bench: on-resistance over the input span and the idle pin's error
+bagra inmux bench: on-resistance over the input span, the idle pin's error and the input capacitance
+.include $ROOT/circuits/bagra_slice_array.spice
 * Run with: signoff sim signoff/bagra.toml inmux --corner ss_cold (and tt, ff_hot).
 * signoff supplies the models, the temperature and .param vdd of the corner.
 *
@@ -10,7 +11,8 @@ bagra inmux bench: on-resistance over the input span and the idle pin's error
 *                  (the n-well fault of the design review; at ff_hot its worst case)
 *   switch_ns      sel edge (sel at vdd/2) to out within 0.5 LSB of the newly selected pin,
 *                  0.30 V to 0.80 V, with the whole input load
-*   cout_pf        capacitance on out (load and the mux's own), from a 1 MHz admittance
+*   cin_low_pf,    capacitance on out (the array, the wire and the mux's own) at 0.30 V
+*   cin_high_pf    and 0.80 V on the selected pin, from a 1 MHz admittance
 
 .csparam vddc={vdd}
 
@@ -29,12 +31,20 @@ xseldrv sel seld vdd vss sg13g2_buf_1
 
 xdut vin vforce sel out vdd vss bagra_inmux
 
-* Load on out: the 31 comparator input gates, about 1.34 pF, with the mux's own junctions
-* and the wire making about 1.5 pF in all (cout_pf prints the total). A cap_cmim stands in
-* for the gates until the slices report their input capacitance: 29.9 um square at
-* 1.5 fF/um2 is 1.34 pF. The wire of the input spine is kit cparasitic.
-xcload out vss cap_cmim w=29.9u l=29.9u
-xcwire out vss cparasitic c=60f
+* Load on out: the whole slice array with its bias, reference and clock driver, clock
+* stopped low (comparators in reset, preamplifiers on), and the input spine's wire.
+vref_source vref_source 0 {vref}
+rvref vref_source vref 1k
+iibias vdd ibias {ibias}
+xbias ibias en nbias pbias vwell ntail ptail vdd vss bagra_bias
+xrefbuf vref vrefp en nbias vdd vss bagra_refbuf
+xclkdrv clk en clkp clkn vdd vss bagra_clkdrv
+xarray out vrefp clkp clkn en vwell ntail ptail
++ q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
++ q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss bagra_slice_array
+xenable en 0 vdd vss sg13g2_inv_1
+xclock clk vdd vdd vss sg13g2_inv_1
+xcwire out vss cparasitic c=120f
 
 * Test current pulled from out for the on-resistance; zero elsewhere.
 itest out 0 dc 0
@@ -97,12 +107,16 @@ print ea_max
 let idle_error_mv = max(ea_max, dc6.eb_max)
 print idle_error_mv
 
-* 6. Capacitance on out at 1 MHz (vin path on, 0.55 V): a 1 A ac current into out.
-alter vvin dc = 0.55
+* 6. Capacitance on out at 1 MHz (vin path on): a 1 A ac current into out.
+alter vvin dc = 0.30
 alter itest ac = 1
 ac lin 1 1meg 1meg
-let cout_pf = abs(imag(1 / v(out))) / (2 * pi * 1e6) * 1e12
-print cout_pf
+let cin_low_pf = abs(imag(1 / v(out))) / (2 * pi * 1e6) * 1e12
+print cin_low_pf
+alter vvin dc = 0.80
+ac lin 1 1meg 1meg
+let cin_high_pf = abs(imag(1 / v(out))) / (2 * pi * 1e6) * 1e12
+print cin_high_pf
 .endc
 
 .end

@@ -7,7 +7,10 @@ bagra powerdown: en low with the clock running, supply current from a transient
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
 vref vref 0 {vref}
-iibias vbench ibias {ibias}
+* The bias block parks the ibias pin on vdd in power-down, so the bench current returns
+* into the supply there. Its probe lets the figure add it back.
+iibias vbench ibias_source {ibias}
+vibias ibias_source ibias 0
 vsource source 0 0.803125
 rsource source vin 1k
 rforce vforce 0 1k
@@ -35,7 +38,7 @@ xloadscan scan_outn scan_out vbench 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) i(vdd)
+save v(vdd) i(vdd) i(vibias)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   save v(xadc.q$k)
 end
@@ -56,7 +59,10 @@ print q_off_rail
 
 * mean over whole clock cycles once settled
 meas tran iavg avg i(vdd) from=100n to=200n
-let idd_analog_ua = -iavg * 1e6
-print idd_analog_ua
+meas tran ipin avg i(vibias) from=100n to=200n
+let idd_supply_ua = -iavg * 1e6
+let ibias_pin_ua = ipin * 1e6
+let idd_analog_ua = idd_supply_ua + ibias_pin_ua
+print idd_supply_ua ibias_pin_ua idd_analog_ua
 .endc
 .end

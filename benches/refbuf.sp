@@ -28,10 +28,10 @@ rsource source vin 1k
 xclock clk vbench bench_clock
 xenable en vbench refbuf_enable delay=20n
 
-xbias ibias en nbias pbias vwell vdd 0 bagra_bias
+xbias ibias en nbias pbias vwell ntail ptail vdd 0 bagra_bias
 xrefbuf vref vrefp en nbias vdd 0 bagra_refbuf
 xclkdrv clk en clkp clkn vdda 0 bagra_clkdrv
-xarray vin vrefp clkp clkn en vwell
+xarray vin vrefp clkp clkn en vwell ntail ptail
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdda 0 bagra_slice_array
 
@@ -87,6 +87,8 @@ let highband = vrefp_op + 9.375e-3
 let nbias_v = v(nbias)
 let pbias_v = v(pbias)
 let vwell_v = v(vwell)
+let ntail_op = v(ntail)
+let ptail_vsg = v(vdd) - v(ptail)
 let vrefp_error_mv = (v(vrefp) - v(vref))*1e3
 echo "levels: nbias $&nbias_v V, pbias $&pbias_v V, vwell $&vwell_v V, vrefp error $&vrefp_error_mv mV"
 
@@ -108,7 +110,7 @@ else
 end
 
 * wake-up from power-down with the array clocking
-save v(vrefp) v(en) v(nbias) v(clkp) i(vdd)
+save v(vrefp) v(en) v(nbias) v(ntail) v(ptail) v(clkp) i(vdd)
 tran 20p 320n
 let vop = op1.vrefp_op
 let low = op1.lowband
@@ -137,7 +139,39 @@ if abs(vrefp_end - vop) < 9.375e-3
   meas tran tnbias when v(nbias)=$&nbias_settled rise=1
   let bias_ns = (tnbias - ten)*1e9
   print startup_ns
+
+  * overshoot: highest vrefp after en against its settled value
+  meas tran vrefp_peak max v(vrefp) from=$&ten to=320n
+  let overshoot_mv = (vrefp_peak - vrefp_end)*1e3
+  print overshoot_mv
   echo "bias start-up: nbias at 99% $&bias_ns ns after en"
+
+  * tail lines: last time outside 1% of their gate-source voltage
+  let nlow = op1.ntail_op*0.99
+  let nhigh = op1.ntail_op*1.01
+  meas tran tnlow when v(ntail)=$&nlow cross=last
+  let tnsettle = tnlow
+  if vecmax(v(ntail)) > nhigh
+    meas tran tnhigh when v(ntail)=$&nhigh cross=last
+    if tnhigh > tnsettle
+      let tnsettle = tnhigh
+    end
+  end
+  let pupper = op1.supply_op - op1.ptail_vsg*0.99
+  let plower = op1.supply_op - op1.ptail_vsg*1.01
+  meas tran tpupper when v(ptail)=$&pupper cross=last
+  let tpsettle = tpupper
+  if vecmin(v(ptail)) < plower
+    meas tran tplower when v(ptail)=$&plower cross=last
+    if tplower > tpsettle
+      let tpsettle = tplower
+    end
+  end
+  let ntail_settle_ns = (tnsettle - ten)*1e9
+  let ptail_settle_ns = (tpsettle - ten)*1e9
+  let tail_settle_ns = max(ntail_settle_ns, ptail_settle_ns)
+  echo "tail lines within 1%: ntail $&ntail_settle_ns ns, ptail $&ptail_settle_ns ns after en"
+  print tail_settle_ns
 else
   echo "refbuf: vrefp did not start up"
 end

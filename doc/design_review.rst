@@ -83,3 +83,73 @@ Second review
      - blocks the specification
      - The case held in the whole converter at tt, though not as worked. An input pair that is off or barely on leaves its drain floating, and the latch moved that drain and, through the gate-drain capacitance, the input node, by 8 to 30 mV (schematic at tt, runs/slices/array_kick.md). Codes 0 to 5 were lost in the convert bench at tt. Each pair now reaches its latch through a cascode with its gate on the rail, which parks an off device's drain at the cascode's cut-off, and the pairs away from mid-rail are narrower (8 um P at taps 1 to 6, 16 um N at taps 19 to 31, where the two kinds' kicks balance at tt). Each tap carries 0.2 pF against its own slice's kick. The slices tried in the present cut switch within 6 mV of their taps in the array, and no wrong code is read at any corner.
      - kick bench, a quarter of a code either side of taps 1, 16 and 30 at every corner (row kick_errors); convert.code_errors (rows function_tt and function); runs/slices/array_kick.md
+
+Review of the first whole converter
+-----------------------------------
+
+The first whole converter, with every block as first-cut transistors and the encoder co-simulated, was read as netlists and waveforms and its CI run was repeated on a clean clone. Its findings changed the plan. The figures in the failing cases come from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The comparator has no integration gain. Its input pairs have grounded sources and no tail, so at tt and ff_hot they start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, and the latch's own mismatch reaches the input with a gain below one. Offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt from 39 of 40 samples and 66 mV at ff_hot, and the ramp at tt lost 19 codes.
+     - blocks the specification
+     - Each slice is a static preamplifier of its kind on a tail current source, then a StrongARM latch and the SR latch (see T8).
+     - slice_offset with 40 samples at every corner (rows offset_sigma_p and offset_sigma_n); decision at every corner; ramp rows at every corner
+   * - T2
+     - The mismatch rows were judged at tt alone, because a row with samples runs at the typical corner unless it names its corners. A design good at tt alone would have signed off.
+     - blocks the specification
+     - The locked offset, ramp and ENOB rows name all three corners.
+     - the limits file; six ramp draws and 120 offset runs in every CI run
+   * - T3
+     - Minimum-length pairs carry a length mismatch that no width removes. The kit varies L by 2 nm a device, 1.5% of current factor at 0.13 um, and fingers of one instance share one draw.
+     - costs margin
+     - The preamplifier pairs use longer channels, and each common-centroid half is an instance of its own.
+     - slice_offset
+   * - T4
+     - The input node was kicked by 16.8 mV at tt and 33.5 mV at ff_hot inside the decision window. It carries the sum of every slice's kick while each tap carries only its own, so the difference lands on the thresholds and changes with the input level.
+     - blocks the specification
+     - The preamplifier isolates the input node from the latch, and an own row holds the kick to a quarter of a code (4.7 mV) at every corner.
+     - convert.vin_kick_mv (row vin_kick); kick bench at every corner (row kick_errors)
+   * - T5
+     - The reference overshoots at wake-up, to 1.17 V at ff_hot and 0.97 V at tt against 0.85 V, because the output device's gate was parked at ground and drove 10 pF at full strength until the loop caught it. The codes at mid-code 29 ran 30 22 19 before they settled.
+     - costs margin
+     - A start that slews at the first stage's current through the Miller capacitor, and an own row that holds the overshoot to 20 mV at every corner.
+     - refbuf.overshoot_mv (row buffer_overshoot); convert.wakeup_ns
+   * - T6
+     - The wake-up measurement refused a fast reference. It required the first valid code to be 31, so at ff_hot, where the reference is up before the first sample, the run gave no figure although the codes settled 47 ns after enable.
+     - blocks the specification (a row not measured)
+     - No condition on the first valid code. The settled code (the most common of the last eight) must lie within one code of 29, and the record must hold at least eight codes from the first sample after enable and end inside the band.
+     - tests/test_measure.py (a record settled at its first code, one settled at the wrong code, one that ends outside); convert at every corner (row wakeup)
+   * - T7
+     - Power-down current hid leakage. The bias block parks the ibias pin on vdd in power-down, so the bench's 10 uA flowed back into the supply and read as -9.5 uA at tt.
+     - costs margin (stretch row)
+     - The powerdown bench probes the pin and adds its current to the supply current, and prints both parts.
+     - powerdown.idd_supply_ua, ibias_pin_ua and idd_ua (row powerdown_current, stretch)
+   * - T8
+     - A StrongARM with its input pair on the input node still kicks it, because each conducting pair swings from cut-off to full triode every cycle, about 0.9 pC a cycle at tap 30 with the pair sizes that the offset needs.
+     - blocks the specification
+     - Every slice is a static preamplifier of its kind, then a StrongARM latch and the SR latch, so the input pairs sit at a nearly constant operating point.
+     - kick bench and convert.vin_kick_mv at every corner
+   * - T9
+     - The gate area that the offset needs does not fit a 1.5 pF input. The preamplifier gates come to about 1.9 pF, and 2.2 pF with the mux and wire, a time constant near 5 ns with 1 kOhm and the mux.
+     - costs margin
+     - Input capacitance budget 2.2 pF, mux on-resistance at most 1.4 kOhm at every corner, the inmux bench loaded by the real array.
+     - inmux bench (row mux_ron at 1.4 kOhm, cin_pf printed at 0.30 V and 0.80 V)
+   * - T10
+     - The P kind at tap 15 misses 1.6 ns at ss_cold with a tailed StrongARM pair of 10/0.3 um, 2.2 to 2.9 ns when the first cut's times are scaled.
+     - blocks the specification
+     - The latch decides on the preamplified difference, and the P preamplifier's pair is sized at ss_cold with its well bias.
+     - decision bench at ss_cold, tap 15 and full scale (row decision_time_p)
+   * - T11
+     - One bias line cannot be quiet and quick, and the controller could settle on code 0. Sixteen tails on nbias bring it up in about 40 ns at ss_cold, and until the tails conduct every q stays at its power-down 0.
+     - blocks the specification (test mode)
+     - Separate bias lines for each kind's tails, each precharged at enable. The controller's settle window holds no 0 and no 31.
+     - refbuf bench prints each tail line's settling time (row bias_settle); the controller's case is in the logic bench with the controller (signoff/pending)

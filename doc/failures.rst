@@ -57,6 +57,15 @@ Wrong codes after a full-span input step
 Offset search too narrow
    The slice-offset bench searched 30 mV either side of the tap, and some mismatch samples lay outside, which gave no figure. It now searches 120 mV either side in 12 halvings and still reports a threshold at the edge of that range as no measurement.
 
+Comparator offset ten to twenty times the limit
+   The first slices were StrongARM latches with grounded-source input pairs and no tail. At tt and ff_hot those pairs start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, so they act as resistors under the latch and its own mismatch reaches the input with a gain below one. The offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt and up to 66 mV at ff_hot (slice_offset, 40 samples, runs/slices/offset.md). Each slice now has a static preamplifier of its kind on a tail current source, with a gain of 4.9 to 9 at every corner, ahead of its StrongARM latch (runs/slices/preamp_p.md and preamp_n.md).
+
+The latch kicked the preamplifier outputs
+   In the first P cut with a preamplifier, the latch's gate charge kicked the preamplifier's outputs by 0.3 to 0.8 V through their 33 kOhm loads at each evaluation, which reached vin through the pair (2.2 to 3.1 mV on vin from one slice at tt). A copy of each latch input device with its channel on clkn now takes about the same charge back as clkn falls, and 50 fF on each output absorbs the rest, which leaves about 1 mV.
+
+The reference overshot at wake-up
+   vrefp peaked at 1.17 V at ff_hot and 0.97 V at tt against 0.85 V (refbuf bench). The output device's gate was parked at ground in power-down, so the output device charged 10 pF at full strength until the loop caught it, and the codes at mid-code 29 ran 30 22 19 before they settled. The gate is now parked at vdd, so the output device starts off and vrefp slews at the first stage's current over the Miller capacitor. That alone left 19 mV of overshoot at tt, because the rising vrefp kicked nbias up by about 50 mV through the sink's gate-drain capacitance and the tail then ran high. The sink's gates now take nbias through about 100 kOhm and 0.15 pF, and the overshoot reads 5 to 14 mV (runs/refbuf/startup.md).
+
 Measurement
 -----------
 
@@ -65,3 +74,9 @@ The DNL extractor refused a real ramp
 
 One unmeasurable figure voided a whole convert run
    At ff_hot the reference buffer overshoots after enable and the first valid code is 30, so the wake-up extractor refuses the run, as the plan requires. The post step then printed nothing, and the staircase's code errors and the power were lost with the wake-up. It now leaves out only wakeup_ns, whose row then reads as not measured.
+
+The wake-up measurement refused a fast reference
+   The extractor required the first valid code after enable to be 31. At ff_hot the reference was up before the first sample, so the run gave no wake-up figure although the codes settled 47 ns after enable. The settled code is now the most common of the last eight, it must lie within one code of 29, and nothing is asked of the first valid code.
+
+Power-down current read negative
+   The powerdown bench read -9.5 uA of analog supply current at tt. In power-down the bias block parks the ibias pin on vdd, so the bench's 10 uA flowed back into the supply and would have hidden that much leakage. The bench now probes the pin and adds its current to the supply's.

@@ -97,7 +97,7 @@ def test_agreement_two_and_a_half_millivolt_shift_gives_three_eighths():
 def test_wakeup_known_sequence():
     times = 10e-9 + 5e-9 * np.arange(14)
     codes = [0, 0, 31, 31, 31, 30, 30, 29, 30, 29, 28, 29, 29, 29]
-    delay, settled = measure.wakeup(times, codes, 3e-9, 2)
+    delay, settled = measure.wakeup(times, codes, 3e-9, 2, 29)
     assert settled == 29
     assert delay == pytest.approx(32e-9)
 
@@ -105,24 +105,43 @@ def test_wakeup_known_sequence():
 def test_wakeup_late_excursion_moves_the_answer():
     times = 10e-9 + 5e-9 * np.arange(14)
     codes = [0, 0, 31, 31, 31, 30, 30, 29, 30, 31, 28, 29, 29, 29]
-    delay, _ = measure.wakeup(times, codes, 3e-9, 2)
+    delay, _ = measure.wakeup(times, codes, 3e-9, 2, 29)
     assert delay == pytest.approx(57e-9)
 
 
-def test_wakeup_first_valid_code_must_be_full_scale():
-    times = 5e-9 * np.arange(8)
+def test_wakeup_settled_at_the_first_valid_code():
+    # a reference already up at the first sample gives the pipeline latency alone
+    times = 10e-9 + 5e-9 * np.arange(12)
+    codes = [0, 0, 29, 29, 30, 29, 29, 28, 29, 29, 29, 29]
+    delay, settled = measure.wakeup(times, codes, 3e-9, 2, 29)
+    assert settled == 29
+    assert delay == pytest.approx(17e-9)
+
+
+def test_wakeup_settled_at_the_wrong_code_fails():
+    times = 5e-9 * np.arange(12)
     with pytest.raises(RecordError):
-        measure.wakeup(times, [0, 0, 29, 29, 29, 29, 29, 29], 0, 2)
+        measure.wakeup(times, [0, 31, 31, 30, 27, 27, 27, 27, 27, 27, 27, 27], 0, 1, 29)
+
+
+def test_wakeup_record_ending_outside_fails():
+    times = 5e-9 * np.arange(12)
+    with pytest.raises(RecordError):
+        measure.wakeup(times, [0, 31, 31, 29, 29, 29, 29, 29, 29, 29, 29, 31], 0, 1, 29)
 
 
 def test_wakeup_garbled_records_fail():
-    times = 5e-9 * np.arange(6)
+    times = 5e-9 * np.arange(10)
+    good = [0, 31, 31, 29, 29, 29, 29, 29, 29, 29]
+    assert measure.wakeup(times, good, 0, 1, 29)[1] == 29
     with pytest.raises(RecordError):
-        measure.wakeup(times, [0, 31, 31, 29], 0, 1)
+        measure.wakeup(times[:4], good[:4], 0, 1, 29)
     with pytest.raises(RecordError):
-        measure.wakeup(times[::-1], [0, 31, 31, 29, 29, 29], 0, 1)
+        measure.wakeup(times[::-1], good, 0, 1, 29)
     with pytest.raises(RecordError):
-        measure.wakeup(times, [0, 31, 31, 29, 29, 45], 0, 1)
+        measure.wakeup(times, good[:-1] + [45], 0, 1, 29)
+    with pytest.raises(RecordError):
+        measure.wakeup(times, good, 0, 10, 29)
 
 
 @pytest.mark.parametrize("values", [[1.2, 3.4, 2.0], [2.0, 3.4, 1.2]])

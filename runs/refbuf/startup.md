@@ -1,0 +1,79 @@
+# Reference buffer wake-up
+
+bagra_refbuf wakes up with vrefp at 0 V, because power-down pulls vrefp to ground. In the
+first cut the gate of the output device (x) was parked at ground, so xm5 charged the 10 pF
+decoupling capacitor at full strength as soon as its source switch closed, and vrefp
+overshot until the loop caught up (1.17 V at ff_hot).
+
+Two changes now give a slew-limited start:
+
+- x is parked at vdd by a PMOS (xmxpd), so xm5 starts off. At enable the first stage pulls
+  x down with its tail current, and once xm5 conducts vrefp slews at the tail current over
+  the Miller capacitor.
+- The sink gates (xmsa, xmsb) are fed from nbias through about 100 kOhm of rppd with
+  0.15 pF of cap_cmim. With the gates tied to nbias directly, their 0.3 pF slowed nbias at
+  enable, and the rising vrefp then kicked nbias about 50 mV above its settled level through
+  their gate-drain capacitance. The tail then ran well above 40 uA at the end of the slew.
+
+The source switch xmsw stays in series with xm5, so xm5 still leaks little in power-down.
+The swarm's sizes and the subcircuit's ports are unchanged, and the loop gain is nearly
+the same.
+
+## Runs
+
+Every figure below comes from the schematic, simulated with `signoff sim` and the refbuf
+testbench (benches/refbuf.sp) at one corner per run. The load is the first-cut slice array
+with its ladder, copied from the tree at the start of this work (before the slices were
+redesigned), as are bagra_bias and bagra_clkdrv. The copies and the run folders are under
+build/work/refbuf, whose out_before_CORNER, out_CORNER.step1 and out_CORNER folders hold
+the three cuts below. Currents are those of the vdd supply of the testbench (bias, buffer
+and ladder), averaged from 270 to 320 ns (on) and from 8 to 18 ns (power-down).
+
+overshoot_mv is the highest vrefp from enable to the end of the transient minus the mean
+vrefp from 300 to 320 ns. The testbench prints it only when vrefp has started.
+
+| Cut | Corner | pm_deg | startup_ns | overshoot_mv | vrefp_dip_mv | Supply on (uA) | Supply off |
+|---|---|---|---|---|---|---|---|
+| First cut, x parked at ground | tt | 64.98 | 32.6 | 116.0 | 0.009 | 445.5 | 9.8 nA |
+| First cut, x parked at ground | ss_cold | 64.47 | 36.0 | 17.4 | 0.018 | 439.0 | 0.07 nA |
+| First cut, x parked at ground | ff_hot | 66.62 | 37.8 | 324.1 | 0.010 | 453.2 | 1.68 uA |
+| x parked at vdd | tt | 64.98 | 86.7 | 19.0 | 0.009 | 445.5 | 2.0 nA |
+| x parked at vdd | ss_cold | 64.47 | 93.2 | 18.7 | 0.018 | 439.0 | 0.05 nA |
+| x parked at vdd | ff_hot | 66.62 | 80.0 | 12.3 | 0.010 | 453.2 | 0.50 uA |
+| x parked at vdd, sink gate filter (present) | tt | 65.78 | 88.6 | 11.9 | 0.013 | 445.4 | 2.0 nA |
+| x parked at vdd, sink gate filter (present) | ss_cold | 65.44 | 97.1 | 13.7 | 0.029 | 438.6 | 0.05 nA |
+| x parked at vdd, sink gate filter (present) | ff_hot | 67.16 | 69.2 | 5.3 | 0.012 | 453.2 | 0.50 uA |
+
+With x parked at vdd alone, the overshoot at tt and ss_cold was within 1.3 mV of the 20 mV
+limit. The sink gate filter brought it to 14 mV or less. Every cut meets the phase margin
+(60 deg) and start-up (150 ns) limits. The present start-up is slower than the first cut's
+because vrefp now slews, and it is above the 90 ns design target at ss_cold.
+
+At tt the present cut wakes up as follows. nbias reaches 0.43 V within 5 ns of enable, x
+falls from vdd for about 25 ns while Cc pulls vrefp about 20 mV below ground, and vrefp then
+rises at about 20 V/us to a peak of 0.861 V at 105 ns before it settles at 0.849 V.
+
+## Checks on a smaller testbench
+
+A scratch deck with bagra_bias, the buffer and a bare 136-unit rppd ladder (no slices, no
+clock) was used to compare variants of the sink gate filter at tt. It reads half to two thirds of
+the overshoot that the full testbench reads, so only the ranking was used.
+
+| Sink gate filter | startup_ns | overshoot_mv |
+|---|---|---|
+| none (x parked at vdd) | 80.1 | 12.1 |
+| 100 kOhm and 0.15 pF (present) | 74.6 | 5.9 |
+| 100 kOhm alone | 81.6 | 9.4 |
+| 50 kOhm alone | 87.8 | 15.1 |
+| 100 kOhm and 0.3 pF | 77.2 | 7.5 |
+| 200 kOhm and 0.15 pF | 70.7 | 10.3 |
+
+With the larger RC products vrefp had not settled by the end of that deck (200 ns), which
+read 0.5 to 1 mV low.
+
+## Not run
+
+Mismatch samples, the whole-converter wake-up (benches/convert.sp) and the powerdown
+testbench were not run with this cut. The remaining overshoot follows the end of the slew
+(the output stage gives up the 10 pF charging current) and grows with the slice array's
+load, so the redesigned slices should be checked again on the refbuf testbench.
