@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_encoder.sv
 
-.PHONY: all build venv tables logic synth size-refbuf logic-bench test signoff sim clean
+.PHONY: all build venv tables logic synth size-refbuf logic-bench test signoff sim crossings clean
 
 all: build
 
@@ -66,6 +66,11 @@ signoff: build
 sim: build
 	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
 	$(PYTHON) -m bagra.post codes build/signoff/bagra.sim.convert/spec/convert/$(CORNER) $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, record in runs/crossings.md
+CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+crossings: build
+	$(SIGNOFF) sim scripts/crossings.toml decision inmux refbuf --corner $(CROSSINGS) -j 4
 
 clean:
 	rm -rf build/tables build/logic build/synth build/signoff $(VENV)

@@ -87,8 +87,6 @@ let highband = vrefp_op + 9.375e-3
 let nbias_v = v(nbias)
 let pbias_v = v(pbias)
 let vwell_v = v(vwell)
-let ntail_op = v(ntail)
-let ptail_vsg = v(vdd) - v(ptail)
 let vrefp_error_mv = (v(vrefp) - v(vref))*1e3
 echo "levels: nbias $&nbias_v V, pbias $&pbias_v V, vwell $&vwell_v V, vrefp error $&vrefp_error_mv mV"
 
@@ -146,26 +144,27 @@ if abs(vrefp_end - vop) < 9.375e-3
   print overshoot_mv
   echo "bias start-up: nbias at 99% $&bias_ns ns after en"
 
-  * tail lines: last time outside 1% of their gate-source voltage
-  let nlow = op1.ntail_op*0.99
-  let nhigh = op1.ntail_op*1.01
-  meas tran tnlow when v(ntail)=$&nlow cross=last
-  let tnsettle = tnlow
-  if vecmax(v(ntail)) > nhigh
-    meas tran tnhigh when v(ntail)=$&nhigh cross=last
-    if tnhigh > tnsettle
-      let tnsettle = tnhigh
+  * Tail lines: the end of the last clock cycle whose mean lies more than 1% of the line's
+  * gate-source voltage from its mean over the last 20 ns. Cycle means, because the clocked
+  * slices kick the lines every cycle and move their mean away from the operating point.
+  meas tran ntail_end avg v(ntail) from=300n to=320n
+  meas tran ptail_end avg v(ptail) from=300n to=320n
+  let nband = ntail_end*0.01
+  let pband = (op1.supply_op - ptail_end)*0.01
+  let tnsettle = ten
+  let tpsettle = ten
+  let tstart = ten
+  while tstart < 295e-9
+    let tstop = tstart + 5e-9
+    meas tran nmean avg v(ntail) from=$&tstart to=$&tstop
+    meas tran pmean avg v(ptail) from=$&tstart to=$&tstop
+    if abs(nmean - ntail_end) > nband
+      let tnsettle = tstop
     end
-  end
-  let pupper = op1.supply_op - op1.ptail_vsg*0.99
-  let plower = op1.supply_op - op1.ptail_vsg*1.01
-  meas tran tpupper when v(ptail)=$&pupper cross=last
-  let tpsettle = tpupper
-  if vecmin(v(ptail)) < plower
-    meas tran tplower when v(ptail)=$&plower cross=last
-    if tplower > tpsettle
-      let tpsettle = tplower
+    if abs(pmean - ptail_end) > pband
+      let tpsettle = tstop
     end
+    let tstart = tstop
   end
   let ntail_settle_ns = (tnsettle - ten)*1e9
   let ptail_settle_ns = (tpsettle - ten)*1e9
@@ -182,6 +181,6 @@ let tdecide = tedge + 1.6e-9
 meas tran vdip min v(vrefp) from=$&tedge to=$&tdecide
 let vrefp_dip_mv = (vop - vdip)*1e3
 print vrefp_dip_mv
-wrdata refbuf_wave.txt v(vrefp) v(clkp) v(en) v(nbias)
+wrdata refbuf_wave.txt v(vrefp) v(clkp) v(en) v(nbias) v(ntail) v(ptail)
 .endc
 .end

@@ -5,7 +5,8 @@
 * NAND toggles. The clkn side replaces the first inverter with an always-on transmission
 * gate, so both sides have the same number of stages into the same loads, and a pair of
 * cross-coupled inverters pulls the two sides' edges together at mid-rail.
-* Each spine carries 31 comparator clock inputs and its wire, estimated at 460 fF.
+* The sizes were set for 460 fF a spine. The P slices' charge-cancelling devices now add
+* about 0.6 pF to clkn, and every bench with the whole array carries it.
 .subckt bagra_clkdrv clk en clkp clkn vdd vss
 
 * gate and input stage

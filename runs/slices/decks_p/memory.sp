@@ -1,0 +1,175 @@
+* bagra_slice_p memory: slice 15 with vin alternating 4.7 mV either side of its threshold every cycle
+
+* supplies and reference
+Vdd vdd 0 {vdd}
+Vref vrefp 0 {vref}
+
+* vin_int driven directly, so each cycle's input is settled when the evaluation starts and
+* only the slice's own memory of the previous decision is tested
+Vin vin_int 0 pwl(0 0.53169 8.6n 0.53169 8.65n 0.53075 13.6n 0.53075 13.65n 0.53169 18.6n 0.53169 18.65n 0.53075 23.6n 0.53075 23.65n 0.53169)
+
+* gate load of the 28 slices left out
+XCrest vin_int 0 cap_cmim w=30u l=30u
+
+* clock: complementary edges, each through two kit inverters
+Vclk clks 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+Vclkb clkbs 0 pulse({vdd} 0 1n 50p 50p 2.45n 5n)
+Xc1 c1 clks vdd 0 sg13g2_inv_2
+Xc2 clkp c1 vdd 0 sg13g2_inv_8
+Xc3 c2 clkbs vdd 0 sg13g2_inv_2
+Xc4 clkn c2 vdd 0 sg13g2_inv_8
+
+* enable, low at power-up so every q starts low
+Ven ens 0 pwl(0 0 0.2n 0 0.25n {vdd})
+Xe1 e1 ens vdd 0 sg13g2_inv_1
+Xe2 en e1 vdd 0 sg13g2_inv_1
+
+* tail gate line: the bias block's reference diode on the bench current
+XDref pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+Iref pbias 0 {ibias}
+XCpb pbias 0 cap_cmim w=14u l=14u
+
+* well line: 10 uA pulled through 20 kOhm of rppd below vdd
+XRw vdd vwell 0 rppd w=0.5u l=38u b=0
+Iw vwell 0 10u
+
+* ladder: tail and top cells, slices 1, 14 and 15 in place, the others as kit units
+Xtail tap0 0 bagra_ladder_tail
+XRm1 tap1 m1 0 rppd w=10u l=1u b=0
+XRm2 m1 m2 0 rppd w=10u l=1u b=0
+XRm3 m2 m3 0 rppd w=10u l=1u b=0
+XRm4 m3 m4 0 rppd w=10u l=1u b=0
+XRm5 m4 m5 0 rppd w=10u l=1u b=0
+XRm6 m5 m6 0 rppd w=10u l=1u b=0
+XRm7 m6 m7 0 rppd w=10u l=1u b=0
+XRm8 m7 m8 0 rppd w=10u l=1u b=0
+XRm9 m8 m9 0 rppd w=10u l=1u b=0
+XRm10 m9 m10 0 rppd w=10u l=1u b=0
+XRm11 m10 m11 0 rppd w=10u l=1u b=0
+XRm12 m11 m12 0 rppd w=10u l=1u b=0
+XRm13 m12 m13 0 rppd w=10u l=1u b=0
+XRm14 m13 m14 0 rppd w=10u l=1u b=0
+XRm15 m14 m15 0 rppd w=10u l=1u b=0
+XRm16 m15 m16 0 rppd w=10u l=1u b=0
+XRm17 m16 m17 0 rppd w=10u l=1u b=0
+XRm18 m17 m18 0 rppd w=10u l=1u b=0
+XRm19 m18 m19 0 rppd w=10u l=1u b=0
+XRm20 m19 m20 0 rppd w=10u l=1u b=0
+XRm21 m20 m21 0 rppd w=10u l=1u b=0
+XRm22 m21 m22 0 rppd w=10u l=1u b=0
+XRm23 m22 m23 0 rppd w=10u l=1u b=0
+XRm24 m23 m24 0 rppd w=10u l=1u b=0
+XRm25 m24 m25 0 rppd w=10u l=1u b=0
+XRm26 m25 m26 0 rppd w=10u l=1u b=0
+XRm27 m26 m27 0 rppd w=10u l=1u b=0
+XRm28 m27 m28 0 rppd w=10u l=1u b=0
+XRm29 m28 m29 0 rppd w=10u l=1u b=0
+XRm30 m29 m30 0 rppd w=10u l=1u b=0
+XRm31 m30 m31 0 rppd w=10u l=1u b=0
+XRm32 m31 m32 0 rppd w=10u l=1u b=0
+XRm33 m32 m33 0 rppd w=10u l=1u b=0
+XRm34 m33 m34 0 rppd w=10u l=1u b=0
+XRm35 m34 m35 0 rppd w=10u l=1u b=0
+XRm36 m35 tap13 0 rppd w=10u l=1u b=0
+XRt1 tap15 t1 0 rppd w=10u l=1u b=0
+XRt2 t1 t2 0 rppd w=10u l=1u b=0
+XRt3 t2 t3 0 rppd w=10u l=1u b=0
+XRt4 t3 t4 0 rppd w=10u l=1u b=0
+XRt5 t4 t5 0 rppd w=10u l=1u b=0
+XRt6 t5 t6 0 rppd w=10u l=1u b=0
+XRt7 t6 t7 0 rppd w=10u l=1u b=0
+XRt8 t7 t8 0 rppd w=10u l=1u b=0
+XRt9 t8 t9 0 rppd w=10u l=1u b=0
+XRt10 t9 t10 0 rppd w=10u l=1u b=0
+XRt11 t10 t11 0 rppd w=10u l=1u b=0
+XRt12 t11 t12 0 rppd w=10u l=1u b=0
+XRt13 t12 t13 0 rppd w=10u l=1u b=0
+XRt14 t13 t14 0 rppd w=10u l=1u b=0
+XRt15 t14 t15 0 rppd w=10u l=1u b=0
+XRt16 t15 t16 0 rppd w=10u l=1u b=0
+XRt17 t16 t17 0 rppd w=10u l=1u b=0
+XRt18 t17 t18 0 rppd w=10u l=1u b=0
+XRt19 t18 t19 0 rppd w=10u l=1u b=0
+XRt20 t19 t20 0 rppd w=10u l=1u b=0
+XRt21 t20 t21 0 rppd w=10u l=1u b=0
+XRt22 t21 t22 0 rppd w=10u l=1u b=0
+XRt23 t22 t23 0 rppd w=10u l=1u b=0
+XRt24 t23 t24 0 rppd w=10u l=1u b=0
+XRt25 t24 t25 0 rppd w=10u l=1u b=0
+XRt26 t25 t26 0 rppd w=10u l=1u b=0
+XRt27 t26 t27 0 rppd w=10u l=1u b=0
+XRt28 t27 t28 0 rppd w=10u l=1u b=0
+XRt29 t28 t29 0 rppd w=10u l=1u b=0
+XRt30 t29 t30 0 rppd w=10u l=1u b=0
+XRt31 t30 t31 0 rppd w=10u l=1u b=0
+XRt32 t31 t32 0 rppd w=10u l=1u b=0
+XRt33 t32 t33 0 rppd w=10u l=1u b=0
+XRt34 t33 t34 0 rppd w=10u l=1u b=0
+XRt35 t34 t35 0 rppd w=10u l=1u b=0
+XRt36 t35 t36 0 rppd w=10u l=1u b=0
+XRt37 t36 t37 0 rppd w=10u l=1u b=0
+XRt38 t37 t38 0 rppd w=10u l=1u b=0
+XRt39 t38 t39 0 rppd w=10u l=1u b=0
+XRt40 t39 t40 0 rppd w=10u l=1u b=0
+XRt41 t40 t41 0 rppd w=10u l=1u b=0
+XRt42 t41 t42 0 rppd w=10u l=1u b=0
+XRt43 t42 t43 0 rppd w=10u l=1u b=0
+XRt44 t43 t44 0 rppd w=10u l=1u b=0
+XRt45 t44 t45 0 rppd w=10u l=1u b=0
+XRt46 t45 t46 0 rppd w=10u l=1u b=0
+XRt47 t46 t47 0 rppd w=10u l=1u b=0
+XRt48 t47 tap31 0 rppd w=10u l=1u b=0
+Xtop tap31 vrefp bagra_ladder_top
+
+* slices under test, each loaded by one kit inverter
+Xslice1 vin_int tap0 tap1 clkp clkn en pbias vwell q1 vdd 0 bagra_slice_p
+Xslice14 vin_int tap13 tap14 clkp clkn en pbias vwell q14 vdd 0 bagra_slice_p
+Xslice15 vin_int tap14 tap15 clkp clkn en pbias vwell q15 vdd 0 bagra_slice_p
+Xload1 qb1 q1 vdd 0 sg13g2_inv_1
+Xload14 qb14 q14 vdd 0 sg13g2_inv_1
+Xload15 qb15 q15 vdd 0 sg13g2_inv_1
+
+.control
+save v(q15) v(clkn) v(vdd)
+tran 10p 29n 0 20p
+let vh = v(vdd)[0] / 2
+set vhs = "$&vh"
+let wrong = 0
+let worst = 0
+* expected q after each evaluation: high, high, low, high, low, high
+set expect = ( 1 1 0 1 0 1 )
+let k = 0
+foreach e $expect
+  let tend = 3.45e-9 + 5e-9 * k
+  meas tran qs find v(q15) at=$&tend
+  let qbit = 0
+  if qs > vh
+    let qbit = 1
+  end
+  echo "evaluation $&k q $&qbit expected $e"
+  if qbit <> $e
+    let wrong = wrong + 1
+  end
+  let k = k + 1
+end
+* delays of the four changes, from the clkn fall of cycles 3 to 6
+let n = 3
+repeat 4
+  meas tran tc when v(clkn)=$vhs fall=$&n
+  let tfrom = tc
+  let tto = tc + 2.4e-9
+  let tq = -1
+  meas tran tq when v(q15)=$vhs cross=LAST from=$&tfrom to=$&tto
+  let td = (tq - tc) * 1e9
+  echo "cycle $&n decision $&td ns"
+  if td > worst
+    let worst = td
+  end
+  let n = n + 1
+end
+let memory_errors = wrong
+let memory_tdec_ns = worst
+print memory_errors memory_tdec_ns
+.endc
+
+.end

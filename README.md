@@ -13,7 +13,7 @@ bagra is a 5-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices o
  31 SR-latch outputs ── kit inverters ── bagra_logic (encoder) ── d[4:0]
 ```
 
-Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. The comparator is a latch under a grounded-source input pair, PMOS for taps 1 to 15 and NMOS for 16 to 31, which reaches the latch through cascodes. The pairs are 20 um (P) and 48 um (N) near mid-rail and 8 um (P, taps 1 to 6) and 16 um (N, taps 19 to 31) away from it, so that the charge they kick onto vin_int stays small at every input level. Slice k compares the input with tap k (0.25 V + k LSB). The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground and every latch is held with q low.
+Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. Slice k compares the input with tap k (0.25 V + k LSB). The comparator is a static preamplifier of its kind, PMOS for taps 1 to 15 and NMOS for 16 to 31, then a StrongARM latch of the same kind and the SR latch. The preamplifier's pair runs from a tail current source at 20 uA, whatever the input level, and its rppd loads give it a gain of 5 to 9, so the latch's own mismatch reaches the input divided by that gain. Each pair half is an instance of its own, as it will be drawn. The tails of each kind hang on their own line from the bias block (ntail and ptail), which is precharged at enable. The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground, the tail lines are parked off and every latch is held with q low. At enable the buffer slews vrefp up at its first stage's current over the Miller capacitor, so the reference does not overshoot.
 
 ## Results
 
@@ -49,29 +49,21 @@ The worst of the two mismatch samples is given for the ramp rows. The slice offs
 
 ## Running it
 
-Set up once (a Python environment with numpy, scipy, matplotlib and pytest, as CI makes it), then build the tables, the logic's co-simulation image and its netlist:
-
-```
-python3 -m venv build/venv && build/venv/bin/pip install numpy scipy matplotlib pytest
-export PATH=$PWD/build/venv/bin:$PATH
-make build
-```
-
-Run the whole converter at one corner (tt, ss_cold or ff_hot). It wakes the macro at mid-code 29, steps the input down over every code from 31 to 0, prints the code errors, wake-up time, kick and power, and then lists every counted sample with its input, expected code and output code:
+Nothing needs to be set up by hand. Every make target first builds what it needs: a Python environment in build/venv (numpy, scipy, matplotlib and pytest from PyPI), the gm/ID and delay tables, the logic's co-simulation image and its synthesised netlist. Run the whole converter at one corner (tt, ss_cold or ff_hot) with
 
 ```
 make sim CORNER=tt
 ```
 
-The test command, which CI runs after the build, is:
+It wakes the macro at mid-code 29, steps the input down over every code from 31 to 0, prints the code errors, wake-up time, kick and power, and then lists every counted sample with its input, expected code and output code. The test command, which CI runs, is
 
 ```
 make test
 ```
 
-It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator, the stimulus schedules) and then `signoff run signoff/bagra.toml`, which runs every bench at every corner of the specification and holds each figure to its limit. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints. A whole CI run took 25 minutes on eight cores, most of it the two ramp runs at tt (runs/cpu).
+It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator, the stimulus schedules) and then `signoff run signoff/bagra.toml`, which runs every bench at every corner of the specification and holds each figure to its limit. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
-Other targets: `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf) and `make logic-bench` (the encoder's self-checking Icarus bench). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
+Other targets: `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf), `make logic-bench` (the encoder's self-checking Icarus bench) and `make crossings` (the decision, inmux and refbuf benches at four crossings of the specification's ranges, record in runs/crossings.md). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
 
 ## Layout of the tree
 

@@ -23,10 +23,9 @@ the same.
 
 Every figure below comes from the schematic, simulated with `signoff sim` and the refbuf
 testbench (benches/refbuf.sp) at one corner per run. The load is the first-cut slice array
-with its ladder, copied from the tree at the start of this work (before the slices were
-redesigned), as are bagra_bias and bagra_clkdrv. The copies and the run folders are under
-build/work/refbuf, whose out_before_CORNER, out_CORNER.step1 and out_CORNER folders hold
-the three cuts below. Currents are those of the vdd supply of the testbench (bias, buffer
+with its ladder, the circuits folder of commit 24a0406 (before the slices were redesigned),
+and so are bagra_bias and bagra_clkdrv. The deck and configuration are in runs/refbuf/decks,
+which expect that folder copied to build/work/refbuf/circuits. The run folders were not kept. Currents are those of the vdd supply of the testbench (bias, buffer
 and ladder), averaged from 270 to 320 ns (on) and from 8 to 18 ns (power-down).
 
 overshoot_mv is the highest vrefp from enable to the end of the transient minus the mean

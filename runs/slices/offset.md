@@ -1,4 +1,7 @@
-# Slice offset
+# Slice offset of the first cut
+
+These runs are of the first, tailless slices. The preamplified slices that replaced them
+are recorded in preamp_p.md and preamp_n.md.
 
 The slice_offset bench (40 fixed-seed mismatch samples of one slice of each kind at taps 15
 and 16, fed through 1 kOhm and the mux) on the schematic, run with

@@ -10,7 +10,7 @@ capacitor are as in the first cut (the tailless StrongARM).
 
 Every figure below comes from the schematic, simulated with
 
-    signoff sim build/work/slice_n/slice_n.toml BENCH --corner CORNER -j 2 [--samples N]
+    signoff sim runs/slices/decks_n/slice_n.toml BENCH --corner CORNER -j 2 [--samples N]
 
 That configuration includes the locked limits, so the rows offset_sigma_n and
 decision_time_n judge the benches slice_offset and decision there. The decks (slice_offset.sp,

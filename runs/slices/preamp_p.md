@@ -10,9 +10,8 @@ its inner nodes to vss while clkn is high. The two kit inverters on each side an
 latch with its en reset are unchanged from the first cut. vin above the tap pulls pa below pb,
 so the pa input drives the set side (yp, then rp, which sets q).
 
-All figures below come from the schematic, run with `signoff sim build/work/slice_p/cfg.toml
-BENCH --corner CORNER -j 2`, on the decks in build/work/slice_p (outputs in the out_* folders
-beside them).
+All figures below come from the schematic, run with `signoff sim runs/slices/decks_p/cfg.toml
+BENCH --corner CORNER -j 2`, on the decks in runs/slices/decks_p. The output folders were not kept.
 
 ## Ports
 
@@ -84,8 +83,7 @@ is 4 nm over the whole 10 um instance and is negligible.
 
 Every corner meets the 3.5 mV and 1.6 ns limits. At tt and ss_cold the offset is within the
 budget. At ff_hot it is 2.86 mV against the 2.2 to 2.3 mV budget and 1.75 mV from the split. Two
-20-sample diagnostic runs (build/work/slice_p/va and vb, copies of the slice with mm_ok=0 on some
-devices) show where the difference lies:
+20-sample diagnostic runs (copies of the slice with mm_ok=0 on some devices, not kept) show where the difference lies:
 
 | Run, 20 samples | tt | ff_hot |
 |---|---|---|
@@ -180,5 +178,4 @@ in each of 31 slices, comes to 0.74 mW at tt if the N slices draw the same.
   must carry (about 0.6 pF for 15 slices).
 - The kick was measured for one slice at a time, never for the whole array on vin_int.
 - Noise, the power-down bench and layout were not run for this cut.
-- benches/decision.sp and benches/slice_offset.sp still instantiate bagra_slice_p without
-  pbias, so they no longer match its ports. The decks in build/work/slice_p replace their P part.
+- benches/decision.sp and benches/slice_offset.sp now take the tail line from bagra_bias.
