@@ -10,7 +10,7 @@ xlogic clk rst_n en test_mode test_start scan_clk scan_en
 + d4 d3 d2 d1 d0 en_analog scan_out vdd vss bagra_logic
 
 * bias, reference and input
-xbias ibias en_analog nbias pbias vwell ntail ptail vdd vss bagra_bias
+xbias ibias en_analog nbias pbias vwell vdd vss bagra_bias
 xrefbuf vref vrefp en_analog nbias vdd vss bagra_refbuf
 xinmux vin vforce test_mode vin_int vdd vss bagra_inmux
 
@@ -18,7 +18,7 @@ xinmux vin vforce test_mode vin_int vdd vss bagra_inmux
 xclkdrv clk en_analog clkp clkn vdd vss bagra_clkdrv
 
 * comparators and ladder
-xarray vin_int vrefp clkp clkn en_analog vwell ntail ptail
+xarray vin_int vrefp clkp clkn en_analog vwell
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss bagra_slice_array
 

@@ -101,8 +101,8 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T1
      - The comparator has no integration gain. Its input pairs have grounded sources and no tail, so at tt and ff_hot they start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, and the latch's own mismatch reaches the input with a gain below one. Offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt from 39 of 40 samples and 66 mV at ff_hot, and the ramp at tt lost 19 codes.
      - blocks the specification
-     - Each slice is a static preamplifier of its kind on a tail current source, then a StrongARM latch and the SR latch (see T8).
-     - slice_offset with 40 samples at every corner (rows offset_sigma_p and offset_sigma_n); decision at every corner; ramp rows at every corner
+     - Each slice becomes a static preamplifier of its kind on a tail current source, then a StrongARM latch and the SR latch (see T8). That cut meets the offset rows in block runs and waits in runs/slices/next for the kick of T4.
+     - slice_offset with 40 samples at every corner (rows offset_sigma_p and offset_sigma_n, open); decision at every corner; ramp rows at every corner; runs/slices/preamp_p.md and preamp_n.md
    * - T2
      - The mismatch rows were judged at tt alone, because a row with samples runs at the typical corner unless it names its corners. A design good at tt alone would have signed off.
      - blocks the specification
@@ -111,12 +111,12 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T3
      - Minimum-length pairs carry a length mismatch that no width removes. The kit varies L by 2 nm a device, 1.5% of current factor at 0.13 um, and fingers of one instance share one draw.
      - costs margin
-     - The preamplifier pairs use longer channels, and each common-centroid half is an instance of its own.
-     - slice_offset
+     - The preamplifier pairs of the next cut use longer channels (0.25 um P, 0.4 um N), and each common-centroid half is an instance of its own.
+     - slice_offset; runs/slices/preamp_p.md and preamp_n.md (offset split from the kit's coefficients)
    * - T4
      - The input node was kicked by 16.8 mV at tt and 33.5 mV at ff_hot inside the decision window. It carries the sum of every slice's kick while each tap carries only its own, so the difference lands on the thresholds and changes with the input level.
      - blocks the specification
-     - The preamplifier isolates the input node from the latch, and an own row holds the kick to a quarter of a code (4.7 mV) at every corner.
+     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node: its outputs follow the latch, and the preamplified cut kicked vin_int by 32 to 36 mV (runs/slices/next/README.md). A cascode between the pairs and their loads is the next step.
      - convert.vin_kick_mv (row vin_kick); kick bench at every corner (row kick_errors)
    * - T5
      - The reference overshoots at wake-up, to 1.17 V at ff_hot and 0.97 V at tt against 0.85 V, because the output device's gate was parked at ground and drove 10 pF at full strength until the loop caught it. The codes at mid-code 29 ran 30 22 19 before they settled.
@@ -136,20 +136,20 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T8
      - A StrongARM with its input pair on the input node still kicks it, because each conducting pair swings from cut-off to full triode every cycle, about 0.9 pC a cycle at tap 30 with the pair sizes that the offset needs.
      - blocks the specification
-     - Every slice is a static preamplifier of its kind, then a StrongARM latch and the SR latch, so the input pairs sit at a nearly constant operating point.
-     - kick bench and convert.vin_kick_mv at every corner
+     - Every slice becomes a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, but their drains still follow the latch (see T4).
+     - kick bench and convert.vin_kick_mv at every corner; runs/slices/next/README.md
    * - T9
      - The gate area that the offset needs does not fit a 1.5 pF input. The preamplifier gates come to about 1.9 pF, and 2.2 pF with the mux and wire, a time constant near 5 ns with 1 kOhm and the mux.
      - costs margin
      - Input capacitance budget 2.2 pF, mux on-resistance at most 1.4 kOhm at every corner, the inmux bench loaded by the real array.
-     - inmux bench (row mux_ron at 1.4 kOhm, cin_pf printed at 0.30 V and 0.80 V)
+     - inmux bench (row mux_ron at 1.4 kOhm, cin_low_pf and cin_high_pf printed at 0.30 V and 0.80 V); the preamplified array read 1.23 to 1.57 pF and 1.42 to 1.93 pF at the crossings and ss_cold (runs/slices/next/crossings.md)
    * - T10
      - The P kind at tap 15 misses 1.6 ns at ss_cold with a tailed StrongARM pair of 10/0.3 um, 2.2 to 2.9 ns when the first cut's times are scaled.
      - blocks the specification
-     - The latch decides on the preamplified difference, and the P preamplifier's pair is sized at ss_cold with its well bias.
-     - decision bench at ss_cold, tap 15 and full scale (row decision_time_p)
+     - The latch decides on the preamplified difference, and the P preamplifier's pair is sized at ss_cold with its well bias. The next cut decides tap 15 in 0.70 ns at ss_cold.
+     - decision bench at ss_cold, tap 15 and full scale (row decision_time_p); runs/slices/preamp_p.md
    * - T11
      - One bias line cannot be quiet and quick, and the controller could settle on code 0. Sixteen tails on nbias bring it up in about 40 ns at ss_cold, and until the tails conduct every q stays at its power-down 0.
      - blocks the specification (test mode)
-     - Separate bias lines for each kind's tails, each precharged at enable. The controller's settle window holds no 0 and no 31.
-     - refbuf bench prints each tail line's settling time (row bias_settle); the controller's case is in the logic bench with the controller (signoff/pending)
+     - Separate bias lines for each kind's tails, each precharged at enable (runs/slices/next/bagra_bias.spice). They settle in 60 to 65 ns at ss_cold, not 20, because they follow nbias. The controller's settle window holds no 0 and no 31.
+     - runs/bias/tail_settle.md (three attempts); the controller's case is in the logic bench with the controller (signoff/pending)

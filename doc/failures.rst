@@ -58,10 +58,13 @@ Offset search too narrow
    The slice-offset bench searched 30 mV either side of the tap, and some mismatch samples lay outside, which gave no figure. It now searches 120 mV either side in 12 halvings and still reports a threshold at the edge of that range as no measurement.
 
 Comparator offset ten to twenty times the limit
-   The first slices were StrongARM latches with grounded-source input pairs and no tail. At tt and ff_hot those pairs start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, so they act as resistors under the latch and its own mismatch reaches the input with a gain below one. The offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt and up to 66 mV at ff_hot (slice_offset, 40 samples, runs/slices/offset.md). Each slice now has a static preamplifier of its kind on a tail current source, with a gain of 4.9 to 9 at every corner, ahead of its StrongARM latch (runs/slices/preamp_p.md and preamp_n.md).
+   The first slices were StrongARM latches with grounded-source input pairs and no tail. At tt and ff_hot those pairs start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, so they act as resistors under the latch and its own mismatch reaches the input with a gain below one. The offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt and up to 66 mV at ff_hot (slice_offset, 40 samples, runs/slices/offset.md). The next cut of each slice has a static preamplifier of its kind on a tail current source, with a gain of 4.9 to 9 at every corner, ahead of its StrongARM latch, and meets the offset rows in block runs (runs/slices/preamp_p.md and preamp_n.md). It is not in the converter yet, for the reason in the next entry but one.
 
 The latch kicked the preamplifier outputs
-   In the first P cut with a preamplifier, the latch's gate charge kicked the preamplifier's outputs by 0.3 to 0.8 V through their 33 kOhm loads at each evaluation, which reached vin through the pair (2.2 to 3.1 mV on vin from one slice at tt). A copy of each latch input device with its channel on clkn now takes about the same charge back as clkn falls, and 50 fF on each output absorbs the rest, which leaves about 1 mV.
+   In the first P slice with a preamplifier, the latch's gate charge kicked the preamplifier's outputs by 0.3 to 0.8 V through their 33 kOhm loads at each evaluation, which reached vin through the pair (2.2 to 3.1 mV on vin from one slice at tt). A copy of each latch input device with its channel on clkn now takes about the same charge back as clkn falls, and 50 fF on each output absorbs the rest, which leaves about 1 mV.
+
+The preamplified slices kicked the input node in the array
+   With both preamplified kinds in the converter (commit 54d477c), vin_int moved by 32 to 36 mV inside the decision window, the kick bench read 3, 9 and 2 wrong codes at tt, ss_cold and ff_hot, and the staircase read codes 14 and 13 one high at ss_cold. The preamplifier's outputs still swing by 0.1 to 0.4 V at the latch's edges and reach vin_int through the input pairs' gate-drain capacitance, about 1.5 mV a slice, and the conducting slices of a kind add up. Not fixed yet: the first cut stays in the converter, and the preamplified cut waits in runs/slices/next for a cascode between its pairs and loads.
 
 The reference overshot at wake-up
    vrefp peaked at 1.17 V at ff_hot and 0.97 V at tt against 0.85 V (refbuf bench). The output device's gate was parked at ground in power-down, so the output device charged 10 pF at full strength until the loop caught it, and the codes at mid-code 29 ran 30 22 19 before they settled. The gate is now parked at vdd, so the output device starts off and vrefp slews at the first stage's current over the Miller capacitor. That alone left 19 mV of overshoot at tt, because the rising vrefp kicked nbias up by about 50 mV through the sink's gate-drain capacitance and the tail then ran high. The sink's gates now take nbias through about 100 kOhm and 0.15 pF, and the overshoot reads 5 to 14 mV (runs/refbuf/startup.md).

@@ -119,7 +119,7 @@ rvref vrefsrc vref 1k
 ib vdd ibias dc {{ibias}}
 ven enraw 0 dc {{vdd}} pulse(0 {{vdd}} 10n 100p 100p 1 2)
 ren enraw en 100
-xbias ibias en nbias pbias vwell ntail ptail vdd 0 bagra_bias
+xbias ibias en nbias pbias vwell vdd 0 bagra_bias
 xbuf vref vrefp en nbias vdd 0 bagra_refbuf {instance_parameters(sizes)}
 vinj xbuf.fb vrefp dc 0 ac 1
 {ladder()}

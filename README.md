@@ -13,7 +13,9 @@ bagra is a 5-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices o
  31 SR-latch outputs ── kit inverters ── bagra_logic (encoder) ── d[4:0]
 ```
 
-Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. Slice k compares the input with tap k (0.25 V + k LSB). The comparator is a static preamplifier of its kind, PMOS for taps 1 to 15 and NMOS for 16 to 31, then a StrongARM latch of the same kind and the SR latch. The preamplifier's pair runs from a tail current source at 20 uA, whatever the input level, and its rppd loads give it a gain of 5 to 9, so the latch's own mismatch reaches the input divided by that gain. Each pair half is an instance of its own, as it will be drawn. The tails of each kind hang on their own line from the bias block (ntail and ptail), which is precharged at enable. The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground, the tail lines are parked off and every latch is held with q low. At enable the buffer slews vrefp up at its first stage's current over the Miller capacitor, so the reference does not overshoot.
+Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. The comparator is a latch under a grounded-source input pair, PMOS for taps 1 to 15 and NMOS for 16 to 31, which reaches the latch through cascodes. The pairs are 20 um (P) and 48 um (N) near mid-rail and 8 um (P, taps 1 to 6) and 16 um (N, taps 19 to 31) away from it, so that the charge they kick onto vin_int stays small at every input level. Slice k compares the input with tap k (0.25 V + k LSB). The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground and every latch is held with q low. At enable the buffer slews vrefp up at its first stage's current over the Miller capacitor, so the reference does not overshoot.
+
+These slices miss the offset rows by a factor of ten. Their next cut, a static preamplifier of each kind ahead of a StrongARM latch, meets the offset and decision rows at every corner as blocks but still kicks the input node too hard in the whole converter, so it waits in runs/slices/next with the reasons.
 
 ## Results
 

@@ -69,8 +69,8 @@ exact copies of it (XT1, XT2), for 20 uA a slice. The 16 N slices put 32 copies,
 gate, on nbias, which is why the device is no larger. nbias reads 0.341 V at tt, 0.422 V at
 ss_cold and 0.240 V at ff_hot (preamp bench, its reference diode with 0.3 pF beside it). The
 bias block parks the line at ground in power-down, which turns the tail off. In the bias
-block as it now stands, the slice's line is ntail, made by two such diodes at 10 uA each,
-which is the same current density.
+block of runs/slices/next, the slice's line is ntail, made by two such diodes at 10 uA
+each, which is the same current density.
 
 A 16/2 um device (ng 4) held the copy closer over the tap range (17.6 to 20.6 uA at ss_cold,
 against 15.9 to 19.9 uA) but would have put 1024 um2 of gate on nbias, far more than the

@@ -178,4 +178,4 @@ in each of 31 slices, comes to 0.74 mW at tt if the N slices draw the same.
   must carry (about 0.6 pF for 15 slices).
 - The kick was measured for one slice at a time, never for the whole array on vin_int.
 - Noise, the power-down bench and layout were not run for this cut.
-- benches/decision.sp and benches/slice_offset.sp now take the tail line from bagra_bias.
+- runs/slices/next/decision.sp and slice_offset.sp take the tail line from the bias block in that folder.

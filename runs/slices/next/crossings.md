@@ -1,9 +1,9 @@
-# Crossings of the ranges
+# Crossings of the ranges, preamplified slices
 
 The shortest bench of each block was run once, outside CI, at four crossings of the
 specification's ranges, with `signoff sim scripts/crossings.toml BENCH --corner CORNERS`
-(`make crossings` runs all of them). Every figure comes from the schematic of the
-preamplified slices and the slew-limited reference buffer.
+at commit 54d477c, where circuits/ held the preamplified slices of this folder and the
+slew-limited reference buffer. Every figure comes from the schematic.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -38,7 +38,5 @@ decision time at most 1.6 ns) at every crossing.
 
 ## Not run
 
-The refbuf bench (buffer, bias and tail lines with the clocking array) was started at the
-four crossings and stopped unfinished, to leave the cores to the corner runs of the ramp;
-it takes about 20 minutes a crossing. The ladder, whose ratios hold at every resistor
-corner by construction, has no bench of its own. These crossings stay on the open list.
+The refbuf bench was started at the four crossings and stopped unfinished, to leave the
+cores to the corner runs of the ramp.
