@@ -21,7 +21,13 @@ beside this folder) both kinds hold the offset rows with 40 samples at every cor
 1.86 and 2.86 mV, N 2.17, 2.09 and 2.39 mV at tt, ss_cold and ff_hot) and decide within
 0.70 ns. With them in the converter (commit 54d477c, `signoff sim signoff/bagra.toml BENCH
 --corner CORNER`), the staircase read no wrong code at tt and ff_hot, the wake-up took 87 ns
-(tt), 97 ns (ss_cold) and 82 ns (ff_hot), and the power at tt was 3.07 mW.
+(tt), 97 ns (ss_cold) and 82 ns (ff_hot), and the power at tt was 3.07 mW. The ramp with two mismatch samples (`signoff sim
+signoff/bagra.toml ramp --corner tt,ss_cold,ff_hot --samples 2`) read a worst |DNL| of 0.5
+and 1.0 LSB at tt, 1.0 and 1.0 at ss_cold and 0.63 and 1.0 at ff_hot, against 5.75, 3.63
+and 12.1 LSB for the first cut. Code 0 never appeared (code 1 neither in three of the six
+draws) and code 31 held 15 or 16 samples, so the whole transfer sits about one code high,
+and 7 to 9 falls of one code each spoil monotonicity. Both point at the kick below, which
+leaves vin_int several millivolts above its source at each decision.
 
 ## Why they are not in the converter
 
