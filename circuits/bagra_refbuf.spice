@@ -36,21 +36,14 @@ xmtb tn nbias ts vss sg13_lv_nmos w={ntail*1u} l=0.5u $ lower device of the copy
 xmts ts enx vss vss sg13_lv_nmos w=4u l=0.13u $ power-down switch, a few mV at 40 uA
 
 * output stage
-* The source switch stacks with the parked gate so that xm5 leaks little at ff_hot.
+* The source switch, not the gate, turns the output device off, so x can park at ground.
 xmsw so enb vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ about 10 mV at 0.4 mA, keeps xm5 saturated at ss_cold
 xm5 vrefp x so vdd sg13_lv_pmos w={wout} l={lout} ng={fout} $ swarm; sets gm2 and the output pole
 
 * output sink, self-cascode copy of the bias reference
-xmsa vrefp gsink sn vss sg13_lv_nmos w={nsink*4u} l=0.5u ng={max(1, floor(nsink/2))} $ nsink x 10 uA, swarm
-xmsb sn gsink ss vss sg13_lv_nmos w={nsink*1u} l=0.5u ng={max(1, floor(nsink/4))} $ lower device of the copy
+xmsa vrefp nbias sn vss sg13_lv_nmos w={nsink*4u} l=0.5u ng={max(1, floor(nsink/2))} $ nsink x 10 uA, swarm
+xmsb sn nbias ss vss sg13_lv_nmos w={nsink*1u} l=0.5u ng={max(1, floor(nsink/4))} $ lower device of the copy
 xmss ss enx vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ power-down switch
-
-* sink gate filter
-* The sink gates hang on nbias through an RC. Tied to nbias directly, their 0.3 pF slows the
-* rise of nbias at wake-up, and the rising vrefp then kicks nbias up through their gate-drain
-* capacitance, so the tail runs above 40 uA at the end of the slew and vrefp overshoots.
-xrsink nbias gsink vss rppd w=0.5u l=190u b=0 $ about 100 kOhm, 45 ns with the sink gates
-xcsink gsink vss cap_cmim w=10u l=10u $ 0.15 pF, holds the sink gates against the vrefp kick
 
 * Miller capacitor
 xcc x vrefp cap_cmim w={ccside} l={ccside} $ swarm, cc
@@ -62,9 +55,9 @@ xcd3 vrefp vss cap_cmim w=40.78u l=40.78u $ as xcd1
 xcd4 vrefp vss cap_cmim w=40.78u l=40.78u $ as xcd1
 
 * power-down
-* x parks at vdd, so xm5 starts off at wake-up. The first stage then pulls x down, and vrefp
-* slews at the tail current over cc instead of at the full strength of xm5.
-xmxpd x enx vdd vdd sg13_lv_pmos w=1u l=0.13u $ holds x only, no current
+* x parks at ground, so the Miller capacitor starts near its final charge and the output
+* device charges vrefp at full strength as soon as the source switch closes.
+xmxpd x enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds x only, no current
 xmopd vrefp enb vss vss sg13_lv_nmos w=4u l=0.13u $ discharges 10 pF in well under 100 ns
 
 * wire load estimates

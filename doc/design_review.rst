@@ -121,8 +121,8 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T5
      - The reference overshoots at wake-up, to 1.17 V at ff_hot and 0.97 V at tt against 0.85 V, because the output device's gate was parked at ground and drove 10 pF at full strength until the loop caught it. The codes at mid-code 29 ran 30 22 19 before they settled.
      - costs margin
-     - A start that slews at the first stage's current through the Miller capacitor, and an own row that holds the overshoot to 20 mV at every corner.
-     - refbuf.overshoot_mv (row buffer_overshoot); convert.wakeup_ns
+     - A start that slews at the first stage's current through the Miller capacitor. It held the overshoot to 12 to 19 mV, but the kick bench then read wrong codes at tap 30, so it is not in the buffer yet.
+     - refbuf.overshoot_mv (printed); convert.wakeup_ns; runs/refbuf/startup.md; signoff/pending
    * - T6
      - The wake-up measurement refused a fast reference. It required the first valid code to be 31, so at ff_hot, where the reference is up before the first sample, the run gave no figure although the codes settled 47 ns after enable.
      - blocks the specification (a row not measured)

@@ -66,8 +66,8 @@ The latch kicked the preamplifier outputs
 The preamplified slices kicked the input node in the array
    With both preamplified kinds in the converter (commit 54d477c), vin_int moved by 32 to 36 mV inside the decision window, the kick bench read 3, 9 and 2 wrong codes at tt, ss_cold and ff_hot, and the staircase read codes 14 and 13 one high at ss_cold. The preamplifier's outputs still swing by 0.1 to 0.4 V at the latch's edges and reach vin_int through the input pairs' gate-drain capacitance, about 1.5 mV a slice, and the conducting slices of a kind add up. Not fixed yet: the first cut stays in the converter, and the preamplified cut waits in runs/slices/next for a cascode between its pairs and loads.
 
-The reference overshot at wake-up
-   vrefp peaked at 1.17 V at ff_hot and 0.97 V at tt against 0.85 V (refbuf bench). The output device's gate was parked at ground in power-down, so the output device charged 10 pF at full strength until the loop caught it, and the codes at mid-code 29 ran 30 22 19 before they settled. The gate is now parked at vdd, so the output device starts off and vrefp slews at the first stage's current over the Miller capacitor. That alone left 19 mV of overshoot at tt, because the rising vrefp kicked nbias up by about 50 mV through the sink's gate-drain capacitance and the tail then ran high. The sink's gates now take nbias through about 100 kOhm and 0.15 pF, and the overshoot reads 5 to 14 mV (runs/refbuf/startup.md).
+The reference overshoots at wake-up
+   vrefp peaks at 1.17 V at ff_hot and 0.97 V at tt against 0.85 V (refbuf bench). The output device's gate is parked at ground in power-down, so the output device charges 10 pF at full strength until the loop catches it, and the codes at mid-code 29 run 30 22 19 before they settle. Parking the gate at vdd instead, so that vrefp slews at the first stage's current over the Miller capacitor, brought the overshoot to 12 to 19 mV (runs/refbuf/startup.md), and a filter on the sink's gates to 5 to 14 mV. Not fixed yet: with either change the kick bench read 4 or 5 wrong codes at tap 30 at every corner (CI run of commit 2749735, and `signoff sim` runs without the filter), where the first buffer reads none at tt in the same tree, so the first buffer stays. Why a power-down device moves the kick bench, which starts with en high, is not known yet.
 
 Measurement
 -----------

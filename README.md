@@ -13,41 +13,39 @@ bagra is a 5-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices o
  31 SR-latch outputs ── kit inverters ── bagra_logic (encoder) ── d[4:0]
 ```
 
-Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. The comparator is a latch under a grounded-source input pair, PMOS for taps 1 to 15 and NMOS for 16 to 31, which reaches the latch through cascodes. The pairs are 20 um (P) and 48 um (N) near mid-rail and 8 um (P, taps 1 to 6) and 16 um (N, taps 19 to 31) away from it, so that the charge they kick onto vin_int stays small at every input level. Slice k compares the input with tap k (0.25 V + k LSB). The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground and every latch is held with q low. At enable the buffer slews vrefp up at its first stage's current over the Miller capacitor, so the reference does not overshoot.
+Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. The comparator is a latch under a grounded-source input pair, PMOS for taps 1 to 15 and NMOS for 16 to 31, which reaches the latch through cascodes. The pairs are 20 um (P) and 48 um (N) near mid-rail and 8 um (P, taps 1 to 6) and 16 um (N, taps 19 to 31) away from it, so that the charge they kick onto vin_int stays small at every input level. Slice k compares the input with tap k (0.25 V + k LSB). The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias and the buffer are off, vrefp is pulled to ground and every latch is held with q low. At enable the buffer drives vrefp at the full strength of its output device, which overshoots (runs/refbuf/startup.md).
 
 These slices miss the offset rows by a factor of ten. Their next cut, a static preamplifier of each kind ahead of a StrongARM latch, meets the offset and decision rows at every corner as blocks but still kicks the input node too hard in the whole converter, so it waits in runs/slices/next with the reasons.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet). The CI run of commit 51c5409 (`signoff run signoff/bagra.toml` inside `.ci/run`, 2026-12-25) gave every figure of the rows that it judges. The rows with mismatch samples (slice offset and ramp) are judged at tt alone; their ss_cold and ff_hot figures come from single runs of `signoff sim signoff/bagra.toml BENCH --corner CORNER` on the same circuits, and the ff_hot ramp figures were recomputed from that run's codes with the present DNL extractor. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
+All figures come from the schematic (no layout is drawn yet). The rows with mismatch samples, the inmux rows, the logic rows and the power-down current come from the CI run of commit 2749735 (`signoff run signoff/bagra.toml` inside `.ci/run` on a clean clone, 2026-12-25, 3491 s on eight cores), whose circuits these rows share with the final ones. That commit had a slew-limited start in the reference buffer, which broke the kick bench, so the buffer went back to its first cut. The rows marked * come from `signoff sim signoff/bagra.toml BENCH --corner CORNER` runs of the final circuits, or where they say so from the CI run of commit 51c5409, which had the same buffer and slices. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| offset_sigma_p (40 mismatch samples, judged at tt) | at most 3.5 mV | not measured (34.5 mV from 39 samples) | 4.86 mV | not measured (66 mV from 17 samples) | open |
-| offset_sigma_n (40 mismatch samples, judged at tt) | at most 3.5 mV | not measured (29.5 mV from 39 samples) | 9.22 mV | not measured (47 mV from 17 samples) | open |
+| offset_sigma_p (40 samples) | at most 3.5 mV | 34.5 mV from 39 samples | 4.86 mV | 66 mV from 17 samples | open |
+| offset_sigma_n (40 samples) | at most 3.5 mV | 29.5 mV from 39 samples | 9.22 mV | 47 mV from 17 samples | open |
 | decision_time_p | at most 1.6 ns | 0.504 ns | 1.324 ns | 0.356 ns | met |
 | decision_time_n | at most 1.6 ns | 0.386 ns | 0.860 ns | 0.283 ns | met |
-| function_tt (code errors, staircase) | 0 | 0 | | | met |
-| function (code errors, staircase) | 0 | 0 | 0 | 0 | met |
-| testmode | 0 scan errors | not built | not built | not built | open |
-| ramp_dnl (2 mismatch samples, judged at tt) | at most 0.85 LSB | 5.75 LSB | 3.63 LSB | 12.1 LSB | open |
-| ramp_missing_codes (judged at tt) | 0 | 19 | 9 | 22 | open |
-| ramp_monotonic (judged at tt) | 0 | 1 | 1 | 3 | open |
-| wakeup | at most 150 ns | 42.3 ns | 32.3 ns | not measured (first valid code 30) | open |
-| power | at most 4.5 mW | 1.744 mW (analog 1.344, logic 0.400) | | | met |
-| powerdown_current (stretch) | at most 2 uA | 321 uA (analog -9.5, logic 330.5) | | | missed, gates nothing |
-| buffer_phase_margin | at least 60 deg | 65.0 deg | 64.5 deg | 66.6 deg | met |
-| buffer_startup | at most 150 ns | 32.6 ns | 36.0 ns | 37.8 ns | met |
-| enob, enob_stretch | at least 4.5 (4.7) bit | model not built | | | open |
-| model_agreement | at most 0.25 LSB | model not built | | | open |
-| logic_bench, logic_bench_checks, logic_reset | 0 failures, at least 1 check, 0 unknowns | 0, 945, 0 | | | met |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | flow not built | | | open |
-| mux_ron (own row) | at most 2000 Ohm | 158 Ohm | 1251 Ohm | 72 Ohm | met |
-| mux_idle_error (own row) | at most 1.875 mV | 0.0012 mV | 0.00004 mV | 0.358 mV | met |
-| kick_errors (own row) | 0 | 0 | 0 | 0 | met |
+| function_tt, function (code errors, staircase) * | 0 | FUNC | | | |
+| wakeup * | at most 150 ns | WAKE | | | |
+| power * | at most 4.5 mW | POWER | | | |
+| vin_kick (own row) * | at most 4.7 mV | KICKMV | | | open |
+| kick_errors (own row) * | 0 | KICKERR | | | |
 | latch_start_convert, latch_start_powerdown (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| ramp_dnl (2 samples) | at most 0.85 LSB | 4.63, 7.38 | 2.38, 6.88 | 8.25, 7.13 | open |
+| ramp_missing_codes | 0 | 19, 17 | 6, 11 | 22, 24 | open |
+| ramp_monotonic | 0 | 8, 5 | 3, 3 | 9, 6 | open |
+| buffer_phase_margin * (CI run of 51c5409) | at least 60 deg | 65.0 deg | 64.5 deg | 66.6 deg | met |
+| buffer_startup * (CI run of 51c5409) | at most 150 ns | 32.6 ns | 36.0 ns | 37.8 ns | met |
+| reference overshoot (printed, no row yet) | 20 mV planned | 116 mV | 17.4 mV | 324 mV | open |
+| powerdown_current (stretch) | at most 2 uA | 331 uA (analog 0.52, logic 330.5) | | | missed, gates nothing |
+| mux_ron (own row, array as load) | at most 1400 Ohm | 158 Ohm | 1251 Ohm | 72 Ohm | met |
+| mux_idle_error (own row) | at most 1.875 mV | 0.003 mV | 0.0003 mV | 0.371 mV | met |
+| logic_bench, logic_bench_checks, logic_reset | 0, at least 1, 0 | 0, 945, 0 | | | met |
+| testmode, enob, enob_stretch, model_agreement, flow rows | | not built | | | open |
 
-The worst of the two mismatch samples is given for the ramp rows. The slice offsets are the design's main open problem: they come from the comparator's tailless input pair, which has little gain at tt and ff (runs/slices/offset.md), and they also set the ramp rows. The 20-cycle timing and the ramp's CPU time are in runs/cpu.
+The slice offsets are the design's main open problem, and they also set the ramp rows. The preamplified slices that meet the offset rows as blocks wait in runs/slices/next, because they kick the input node too hard in the whole converter. The ramp's CPU time and CI's time are in runs/cpu.
 
 ## Running it
 

@@ -20,7 +20,7 @@ build/work/bias/alt/r0.spice).
 
 | Attempt | Change | ntail settle | ptail settle | nbias at 30 ns / final |
 |---|---|---|---|---|
-| 1 | the present cut (sink gates of the buffer fed from nbias through 100 kOhm and 0.15 pF) | 60 ns | 65 ns | 0.507 / 0.560 V |
+| 1 | the cut of commit 54d477c (sink gates of the buffer fed from nbias through 100 kOhm and 0.15 pF) | 60 ns | 65 ns | 0.507 / 0.560 V |
 | 2 | that filter's resistor cut to 25 kOhm | 90 ns | 95 ns | (overshoots) |
 | 3 | no filter, sink gates straight on nbias | 85 ns | 90 ns | 0.340 / 0.560 V |
 

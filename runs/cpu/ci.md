@@ -11,3 +11,16 @@ with two) at the typical corner alone, so CI runs two ramps, not the six that de
 R5 counted. The two ramps (about 24 minutes of CPU each, see ramp.md) run beside the other
 benches and set the wall time. A run of the ramp at all three corners would add four such
 runs.
+
+## Six ramps
+
+`.ci/run` on a fresh clone of commit 2749735, with HOME set to an empty folder and a copy of
+the shared folder beside the clone, on 2026-12-25: 3491 s of wall time on eight cores, the
+sign-off run 3413 s of it. The offset, ramp and ENOB rows now name all three corners, so the
+run made six ramp draws and 120 offset runs. Five ramps started near the beginning of the
+sign-off run and the sixth about 20 minutes later. Each took 33 to 43 minutes of wall time
+(from its deck's file time to its log's), with ngspice at 36 minutes of CPU or more where ps
+was read, against 23 to 27 minutes when fewer processes ran (ramp.md). The ramps set the
+wall time. The verdict was SIGNOFF FAIL, on kick_errors alone (3 or 4 wrong codes at tap 30
+at every corner), which the slew-limited start of the reference buffer caused. The next commit
+takes the buffer back to its first cut.

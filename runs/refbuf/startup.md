@@ -5,7 +5,7 @@ first cut the gate of the output device (x) was parked at ground, so xm5 charged
 decoupling capacitor at full strength as soon as its source switch closed, and vrefp
 overshot until the loop caught up (1.17 V at ff_hot).
 
-Two changes now give a slew-limited start:
+Two changes were tried for a slew-limited start. Both were taken out again (last section):
 
 - x is parked at vdd by a PMOS (xmxpd), so xm5 starts off. At enable the first stage pulls
   x down with its tail current, and once xm5 conducts vrefp slews at the tail current over
@@ -76,3 +76,15 @@ Mismatch samples, the whole-converter wake-up (benches/convert.sp) and the power
 testbench were not run with this cut. The remaining overshoot follows the end of the slew
 (the output stage gives up the 10 pF charging current) and grows with the slice array's
 load, so the redesigned slices should be checked again on the refbuf testbench.
+
+## Both changes taken out
+
+With the filter, the kick bench (the whole converter from an operating point with en high,
+the input a quarter of a code either side of taps 30, 16 and 1) read 4, 4 and 3 wrong codes
+at tap 30 at tt, ss_cold and ff_hot in the CI run of commit 2749735, where the first buffer
+had read none. Without the filter, with x still parked at vdd, it read 5, 4 and 4
+(`signoff sim signoff/bagra.toml kick --corner tt,ss_cold,ff_hot`, first-cut slices). With
+the first buffer in the same tree it read 0 at tt, and so did the tree of commit 24a0406.
+The wrong codes fall in the first ten cycles after the bench's start, at the level a
+quarter of a code above tap 30, some reading one code high and some one code low. The cause
+is not found yet, so bagra_refbuf is the first cut again and the overshoot stays open.

@@ -9,10 +9,14 @@ tailless input pairs miss the offset rows by a factor of ten.
 | bagra_slice_p.spice | P slice: static PMOS preamplifier on a tail current source, PMOS StrongARM latch, SR latch |
 | bagra_slice_n.spice | N slice: static NMOS preamplifier on a tail current source, NMOS StrongARM latch, SR latch |
 | bagra_bias.spice | bias block with the two precharged tail lines ntail and ptail |
-| slice_array.py | generator of the array for these slices (ports vin vrefp clkp clkn en vwell ntail ptail q1..q31 vdd vss), which replaces scripts/slice_array.py when the cut goes in |
 | decision.sp, slice_offset.sp | the decision and offset benches with the tail lines from the bias block |
 | slice_p_tail_clock.patch | planted fault for this P slice (its tail switch on clkp), to go into tests/faults with it |
 | crossings.md | decision and inmux benches of this cut at four crossings of the ranges |
+
+When the cut goes in, scripts/slice_array.py gives the array the ports vin vrefp clkp clkn
+en vwell ntail ptail q1 to q31 vdd vss, puts ptail and vwell on every P slice and ntail on
+every N slice, and drops the per-range pair widths, and bagra_adc wires ntail and ptail from
+the bias block to the array.
 
 ## What they meet
 
