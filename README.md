@@ -31,7 +31,7 @@ All figures come from the schematic (no layout is drawn yet). The rows with mism
 | wakeup * | at most 150 ns | WAKE | | | |
 | power * | at most 4.5 mW | POWER | | | |
 | vin_kick (own row) * | at most 4.7 mV | KICKMV | | | open |
-| kick_errors (own row) * | 0 | KICKERR | | | |
+| kick_errors (own row) * | 0 | 0 | 0 | 0 | met |
 | latch_start_convert, latch_start_powerdown (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | ramp_dnl (2 samples) | at most 0.85 LSB | 4.63, 7.38 | 2.38, 6.88 | 8.25, 7.13 | open |
 | ramp_missing_codes | 0 | 19, 17 | 6, 11 | 22, 24 | open |
