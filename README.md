@@ -27,10 +27,10 @@ All figures come from the schematic (no layout is drawn yet). The rows with mism
 | offset_sigma_n (40 samples) | at most 3.5 mV | 29.5 mV from 39 samples | 9.22 mV | 47 mV from 17 samples | open |
 | decision_time_p | at most 1.6 ns | 0.504 ns | 1.324 ns | 0.356 ns | met |
 | decision_time_n | at most 1.6 ns | 0.386 ns | 0.860 ns | 0.283 ns | met |
-| function_tt, function (code errors, staircase) * | 0 | FUNC | | | |
-| wakeup * | at most 150 ns | WAKE | | | |
-| power * | at most 4.5 mW | POWER | | | |
-| vin_kick (own row) * | at most 4.7 mV | KICKMV | | | open |
+| function_tt, function (code errors, staircase) * (tt: CI run of 51c5409) | 0 | 0 | 0 | 0 | met |
+| wakeup * (tt: CI run of 51c5409, earlier wake-up rule) | at most 150 ns | 42.3 ns | 32.3 ns | 47.3 ns | met |
+| power * (CI run of 51c5409) | at most 4.5 mW | 1.744 mW (analog 1.344, logic 0.400) | | | met |
+| vin_kick (own row) * (tt: CI run of 51c5409) | at most 4.7 mV | 16.8 mV | 11.8 mV | 33.5 mV | open |
 | kick_errors (own row) * | 0 | 0 | 0 | 0 | met |
 | latch_start_convert, latch_start_powerdown (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | ramp_dnl (2 samples) | at most 0.85 LSB | 4.63, 7.38 | 2.38, 6.88 | 8.25, 7.13 | open |
