@@ -12,18 +12,18 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_encoder.sv
 
-.PHONY: all build venv tables logic synth size-refbuf logic-bench test signoff sim crossings clean
+.PHONY: all build venv tables logic synth layout rules size-refbuf logic-bench test signoff sim crossings clean
 
 all: build
 
-build: venv tables logic synth
+build: venv tables logic synth layout
 
 # Python environment of the measurement code and the model
 venv: $(VENV)/ready
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check numpy scipy matplotlib pytest gdstk
 	touch $@
 
 # gm/ID and inverter delay tables at every corner
@@ -51,13 +51,36 @@ logic-bench:
 	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb.vvp -s tb_bagra_logic tests/logic/tb_bagra_logic.sv $(RTL_LOGIC)
 	vvp -n build/logic/tb.vvp
 
+# drawn cells from the kit's PCells, one at a time in KLayout, and the project's own rule script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+DRAWN := bagra_slice_p bagra_slice_n bagra_ladder_tail bagra_ladder_top bagra_slice_array
+layout: build/gds/bagra_slice_p.gds build/gds/bagra_slice_n.gds build/gds/bagra_ladder_tail.gds build/gds/bagra_slice_array.gds
+
+build/gds/bagra_slice_p.gds: $(VENV)/ready circuits/bagra_slice_p.spice scripts/layout/slice_p.py scripts/layout/netlist.py scripts/layout/drawing.py scripts/layout/pcells.py
+	$(PYTHON) scripts/layout/slice_p.py
+
+build/gds/bagra_slice_n.gds: build/gds/bagra_slice_p.gds circuits/bagra_slice_n.spice scripts/layout/slice_n.py
+	$(PYTHON) scripts/layout/slice_n.py
+
+build/gds/bagra_slice_array.gds: build/gds/bagra_slice_n.gds build/gds/bagra_ladder_tail.gds circuits/bagra_slice_array.spice scripts/layout/array.py
+	$(PYTHON) scripts/layout/array.py
+
+build/gds/bagra_ladder_tail.gds: $(VENV)/ready scripts/layout/ladder.py scripts/layout/pcells.py
+	$(PYTHON) scripts/layout/ladder.py
+
+rules: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout/rules.py build/gds/$$cell.gds $$cell || exit 1; done
+
 # particle-swarm sizing of the reference buffer, record in runs/size_refbuf
 size-refbuf: venv tables
 	$(PYTHON) scripts/size_refbuf.py --particles 10 --iterations 8 --seed 11 --workers 2 --out runs/size_refbuf
 
+# every configuration runs, and the target fails if any of them did
+CONFIGS := $(CONFIG) signoff/slice_p.toml signoff/slice_n.toml
 test: build
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG)
+	$(MAKE) rules
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
@@ -73,4 +96,4 @@ crossings: build
 	$(SIGNOFF) sim scripts/crossings.toml decision inmux refbuf --corner $(CROSSINGS) -j 4
 
 clean:
-	rm -rf build/tables build/logic build/synth build/signoff $(VENV)
+	rm -rf build/tables build/logic build/synth build/signoff build/gds build/layout $(VENV)

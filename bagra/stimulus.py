@@ -24,8 +24,13 @@ HOLD = 200e-9
 STEP_CYCLES = 3
 STAIRCASE = list(range(CODES - 1, -1, -1))
 
-# ramp: en high from the operating point, a few cycles before the first sample
-RAMP_WARMUP = 4
+# The logic's en_analog is low at the operating point and rises within a nanosecond, so the
+# ramp and kick decks start with a wake-up. Their first counted sample waits out the 150 ns
+# wake-up limit.
+WAKE_CYCLES = 30
+
+# ramp: 256 samples after the wake-up wait
+RAMP_WARMUP = WAKE_CYCLES
 
 # kick: a quarter of a code either side of taps 30, 16 and 1, each level held for
 # KICK_CYCLES cycles, of which the last KICK_COUNTED count
@@ -33,7 +38,7 @@ KICK_TAPS = (30, 16, 1)
 KICK_OFFSET = LSB / 4
 KICK_CYCLES = 10
 KICK_COUNTED = 5
-KICK_WARMUP = 8
+KICK_WARMUP = WAKE_CYCLES
 
 
 def mid_code(code):

@@ -15,6 +15,12 @@ Xmux vin vforce sel vin_int vdd 0 bagra_inmux
 * gate load of the 28 slices left out
 XCrest vin_int 0 cap_cmim w=30u l=30u
 
+* Bias lines from the bias block, which stays enabled while the slices' en pulses, so the
+* tails conduct from the operating point on
+Ibias vdd ibias {ibias}
+Xbiasen biasen 0 vdd 0 sg13g2_inv_1
+Xbias ibias biasen nbias pbias vwell ntail ptail vdd 0 bagra_bias
+
 * clock: complementary edges, each through two kit inverters
 Vclk clks 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0)
 Vclkb clkbs 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3.5n 0 3.55n {vdd})
@@ -117,9 +123,9 @@ XRt42 t41 tap31 0 rppd w=10u l=1u b=0
 Xtop tap31 vrefp bagra_ladder_top
 
 * slices under test, each loaded by one kit inverter
-Xslice15 vin_int tap14 tap15 clkp clkn en vdd q15 vdd 0 bagra_slice_p
-Xslice16 vin_int tap15 tap16 clkp clkn en q16 vdd 0 bagra_slice_n
-Xslice17 vin_int tap16 tap17 clkp clkn en q17 vdd 0 bagra_slice_n
+Xslice15 vin_int tap14 tap15 clkp clkn en ptail vwell q15 vdd 0 bagra_slice_p
+Xslice16 vin_int tap15 tap16 clkp clkn en ntail q16 vdd 0 bagra_slice_n
+Xslice17 vin_int tap16 tap17 clkp clkn en ntail q17 vdd 0 bagra_slice_n
 Xload15 qb15 q15 vdd 0 sg13g2_inv_1
 Xload16 qb16 q16 vdd 0 sg13g2_inv_1
 Xload17 qb17 q17 vdd 0 sg13g2_inv_1

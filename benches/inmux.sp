@@ -36,10 +36,10 @@ xdut vin vforce sel out vdd vss bagra_inmux
 vref_source vref_source 0 {vref}
 rvref vref_source vref 1k
 iibias vdd ibias {ibias}
-xbias ibias en nbias pbias vwell vdd vss bagra_bias
+xbias ibias en nbias pbias vwell ntail ptail vdd vss bagra_bias
 xrefbuf vref vrefp en nbias vdd vss bagra_refbuf
 xclkdrv clk en clkp clkn vdd vss bagra_clkdrv
-xarray out vrefp clkp clkn en vwell
+xarray out vrefp clkp clkn en vwell ntail ptail
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss bagra_slice_array
 xenable en 0 vdd vss sg13g2_inv_1

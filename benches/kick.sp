@@ -1,4 +1,4 @@
-bagra kick: a quarter of a code either side of taps 30, 16 and 1, en high from the operating point
+bagra kick: a quarter of a code either side of taps 30, 16 and 1, after the wake-up
 .include $ROOT/circuits/bagra_slice_array.spice
 .include $ROOT/circuits/bagra_logic.spice
 .include $ROOT/circuits/bagra_adc.spice
@@ -10,7 +10,7 @@ bagra kick: a quarter of a code either side of taps 30, 16 and 1, en high from t
 .control
 set num_threads=1
 save v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int)
-tran 100p 355n
+tran 100p 465n
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int)
 .endc
 .end

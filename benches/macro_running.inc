@@ -1,4 +1,4 @@
-* Macro running from the operating point with en high, for the ramp and kick decks
+* Macro woken at the start with en high, for the ramp and kick decks
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

@@ -1,4 +1,4 @@
-bagra ramp: 256 samples over exactly 32 LSB at 200 MS/s, en high from the operating point
+bagra ramp: 256 samples over exactly 32 LSB at 200 MS/s, after the wake-up
 .include $ROOT/circuits/bagra_slice_array.spice
 .include $ROOT/circuits/bagra_logic.spice
 .include $ROOT/circuits/bagra_adc.spice
@@ -10,7 +10,7 @@ bagra ramp: 256 samples over exactly 32 LSB at 200 MS/s, en high from the operat
 .control
 set num_threads=1
 save v(d4) v(d3) v(d2) v(d1) v(d0)
-tran 100p 1315n
+tran 100p 1445n
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0)
 .endc
 .end

@@ -28,10 +28,10 @@ rsource source vin 1k
 xclock clk vbench bench_clock
 xenable en vbench refbuf_enable delay=20n
 
-xbias ibias en nbias pbias vwell vdd 0 bagra_bias
+xbias ibias en nbias pbias vwell ntail ptail vdd 0 bagra_bias
 xrefbuf vref vrefp en nbias vdd 0 bagra_refbuf
 xclkdrv clk en clkp clkn vdda 0 bagra_clkdrv
-xarray vin vrefp clkp clkn en vwell
+xarray vin vrefp clkp clkn en vwell ntail ptail
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdda 0 bagra_slice_array
 
@@ -108,7 +108,7 @@ else
 end
 
 * wake-up from power-down with the array clocking
-save v(vrefp) v(en) v(nbias) v(clkp) i(vdd)
+save v(vrefp) v(en) v(nbias) v(ntail) v(ptail) v(clkp) i(vdd)
 tran 20p 320n
 let vop = op1.vrefp_op
 let low = op1.lowband
@@ -143,6 +143,34 @@ if abs(vrefp_end - vop) < 9.375e-3
   let overshoot_mv = (vrefp_peak - vrefp_end)*1e3
   print overshoot_mv
   echo "bias start-up: nbias at 99% $&bias_ns ns after en"
+
+  * Tail lines: the end of the last clock cycle whose mean lies more than 1% of the line's
+  * gate-source voltage from its mean over the last 20 ns. Cycle means, because the clocked
+  * slices kick the lines every cycle and move their mean away from the operating point.
+  meas tran ntail_end avg v(ntail) from=300n to=320n
+  meas tran ptail_end avg v(ptail) from=300n to=320n
+  let nband = ntail_end*0.01
+  let pband = (op1.supply_op - ptail_end)*0.01
+  let tnsettle = ten
+  let tpsettle = ten
+  let tstart = ten
+  while tstart < 295e-9
+    let tstop = tstart + 5e-9
+    meas tran nmean avg v(ntail) from=$&tstart to=$&tstop
+    meas tran pmean avg v(ptail) from=$&tstart to=$&tstop
+    if abs(nmean - ntail_end) > nband
+      let tnsettle = tstop
+    end
+    if abs(pmean - ptail_end) > pband
+      let tpsettle = tstop
+    end
+    let tstart = tstop
+  end
+  let ntail_settle_ns = (tnsettle - ten)*1e9
+  let ptail_settle_ns = (tpsettle - ten)*1e9
+  let tail_settle_ns = max(ntail_settle_ns, ptail_settle_ns)
+  echo "tail lines within 1%: ntail $&ntail_settle_ns ns, ptail $&ptail_settle_ns ns after en"
+  print tail_settle_ns
 else
   echo "refbuf: vrefp did not start up"
 end
@@ -153,6 +181,6 @@ let tdecide = tedge + 1.6e-9
 meas tran vdip min v(vrefp) from=$&tedge to=$&tdecide
 let vrefp_dip_mv = (vop - vdip)*1e3
 print vrefp_dip_mv
-wrdata refbuf_wave.txt v(vrefp) v(clkp) v(en) v(nbias)
+wrdata refbuf_wave.txt v(vrefp) v(clkp) v(en) v(nbias) v(ntail) v(ptail)
 .endc
 .end

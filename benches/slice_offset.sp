@@ -17,6 +17,12 @@ Xmuxn inn vforce sel vinn vdd 0 bagra_inmux
 XCrestp vinp 0 cap_cmim w=30u l=30u
 XCrestn vinn 0 cap_cmim w=30u l=30u
 
+* Bias lines from the bias block, which stays enabled while the slices' en pulses, so the
+* tails conduct from the operating point on
+Ibias vdd ibias {ibias}
+Xbiasen biasen 0 vdd 0 sg13g2_inv_1
+Xbias ibias biasen nbias pbias vwell ntail ptail vdd 0 bagra_bias
+
 * clock: complementary edges, each through two kit inverters
 Vclk clks 0 pwl(0 0 1n 0 1.05n {vdd} 3.5n {vdd} 3.55n 0)
 Vclkb clkbs 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 3.5n 0 3.55n {vdd})
@@ -122,8 +128,8 @@ XRt45 t44 tap31 0 rppd w=10u l=1u b=0
 Xtop tap31 vrefp bagra_ladder_top
 
 * slices under test, the ladder segment of slice 17 stands in as three units above tap 16
-Xslice15 vinp tap14 tap15 clkp clkn en vdd q15 vdd 0 bagra_slice_p
-Xslice16 vinn tap15 tap16 clkp clkn en q16 vdd 0 bagra_slice_n
+Xslice15 vinp tap14 tap15 clkp clkn en ptail vwell q15 vdd 0 bagra_slice_p
+Xslice16 vinn tap15 tap16 clkp clkn en ntail q16 vdd 0 bagra_slice_n
 Xload15 qb15 q15 vdd 0 sg13g2_inv_1
 Xload16 qb16 q16 vdd 0 sg13g2_inv_1
 

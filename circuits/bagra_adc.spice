@@ -10,7 +10,7 @@ xlogic clk rst_n en test_mode test_start scan_clk scan_en
 + d4 d3 d2 d1 d0 en_analog scan_out vdd vss bagra_logic
 
 * bias, reference and input
-xbias ibias en_analog nbias pbias vwell vdd vss bagra_bias
+xbias ibias en_analog nbias pbias vwell ntail ptail vdd vss bagra_bias
 xrefbuf vref vrefp en_analog nbias vdd vss bagra_refbuf
 xinmux vin vforce test_mode vin_int vdd vss bagra_inmux
 
@@ -18,7 +18,7 @@ xinmux vin vforce test_mode vin_int vdd vss bagra_inmux
 xclkdrv clk en_analog clkp clkn vdd vss bagra_clkdrv
 
 * comparators and ladder
-xarray vin_int vrefp clkp clkn en_analog vwell
+xarray vin_int vrefp clkp clkn en_analog vwell ntail ptail
 + q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss bagra_slice_array
 
@@ -55,8 +55,9 @@ xreg29 t29 q29 vdd vss sg13g2_inv_1
 xreg30 t30 q30 vdd vss sg13g2_inv_1
 xreg31 t31 q31 vdd vss sg13g2_inv_1
 
-* estimated wire loads: input and reference run the array's length, enable reaches every block
-xwire_vin vin_int vss cparasitic c=120f
+* Estimated wire loads of the routes between blocks. The input's run along the array is in
+* the extracted slices, so only the route from the mux to the array is left here.
+xwire_vin vin_int vss cparasitic c=40f
 xwire_vrefp vrefp vss cparasitic c=80f
 xwire_en en_analog vss cparasitic c=60f
 xwire_clk clk vss cparasitic c=20f

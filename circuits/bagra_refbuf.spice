@@ -36,7 +36,7 @@ xmtb tn nbias ts vss sg13_lv_nmos w={ntail*1u} l=0.5u $ lower device of the copy
 xmts ts enx vss vss sg13_lv_nmos w=4u l=0.13u $ power-down switch, a few mV at 40 uA
 
 * output stage
-* The source switch, not the gate, turns the output device off, so x can park at ground.
+* The source switch stacks with the parked gate so that xm5 leaks little at ff_hot.
 xmsw so enb vdd vdd sg13_lv_pmos w=100u l=0.13u ng=20 $ about 10 mV at 0.4 mA, keeps xm5 saturated at ss_cold
 xm5 vrefp x so vdd sg13_lv_pmos w={wout} l={lout} ng={fout} $ swarm; sets gm2 and the output pole
 
@@ -55,9 +55,9 @@ xcd3 vrefp vss cap_cmim w=40.78u l=40.78u $ as xcd1
 xcd4 vrefp vss cap_cmim w=40.78u l=40.78u $ as xcd1
 
 * power-down
-* x parks at ground, so the Miller capacitor starts near its final charge and the output
-* device charges vrefp at full strength as soon as the source switch closes.
-xmxpd x enb vss vss sg13_lv_nmos w=1u l=0.13u $ holds x only, no current
+* x parks at vdd, so xm5 starts off at wake-up. The first stage then pulls x down, and vrefp
+* slews at the tail current over cc instead of at the full strength of xm5.
+xmxpd x enx vdd vdd sg13_lv_pmos w=1u l=0.13u $ holds x only, no current
 xmopd vrefp enb vss vss sg13_lv_nmos w=4u l=0.13u $ discharges 10 pF in well under 100 ns
 
 * wire load estimates

@@ -1,6 +1,6 @@
 * bagra_slice_p: PMOS-input comparator slice for taps 1 to 15, with its three ladder units
 
-.subckt bagra_slice_p vin tap_lo tap_hi clkp clkn en vwell q vdd vss wpair=20u ngpair=5
+.subckt bagra_slice_p vin tap_lo tap_hi clkp clkn en pbias vwell q vdd vss
 
 * ladder segment
 XR1 tap_lo lad1 vss rppd w=10u l=1u b=0  $ ladder unit, 1/136 of vrefp
@@ -8,49 +8,87 @@ XR2 lad1 lad2 vss rppd w=10u l=1u b=0  $ ladder unit
 XR3 lad2 tap_hi vss rppd w=10u l=1u b=0  $ ladder unit
 
 * Tap decoupling. tap_hi has about 1 kOhm of ladder behind it and little capacitance of
-* its own, so the pair's own kick at the clock edge moved it by up to 9 mV (slice 2 at
-* code 1, tt), enough to make that slice decide wrong.
-XCT tap_hi vss cap_cmim w=11.6u l=11.6u  $ about 0.2 pF, tap_hi then moves by 0.3 mV
+* its own, so a kick at the clock edge moves it directly.
+XCT tap_hi vss cap_cmim w=11.6u l=11.6u  $ about 0.2 pF, holds tap_hi against the pair's kick
 
-* Input pair with its sources on vdd and its n-well on vwell. Where the pair conducts, its
-* drains xa, xb sit at vdd in reset and return there once the latch has decided.
-XM1 xa vin vdd vwell sg13_lv_pmos w={wpair} l=0.13u ng={ngpair}  $ 20 um: 1.5 uA/um at VSG 0.55 V, L 0.13 um, ss_cold, tap 15 in time
-XM2 xb tap_hi vdd vwell sg13_lv_pmos w={wpair} l=0.13u ng={ngpair}  $ as XM1
+* preamplifier tail, two copies of the bias block's reference diode
+XT1 tail pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2  $ same as the reference diode, 10 uA
+XT2 tail pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2  $ as XT1, 20 uA in all
 
-* Cascodes, gates on vss. Above about 0.6 V the vin-side device is off, and without them its
-* floating drain carried the latch's swings onto vin_int, which shifted slice 31's threshold.
-XK1 ka vss xa vdd sg13_lv_pmos w=4u l=0.13u  $ tap 15 in 1.32 ns at ss_cold
-XK2 kb vss xb vdd sg13_lv_pmos w=4u l=0.13u  $ as XK1
+* Preamplifier pair, each side drawn as the A and B halves of a common-centroid row. The
+* well sits on vwell, about 0.2 V below vdd, which forward-biases it slightly at tap 15 and
+* lowers |Vth| where the tail has the least room (ss_cold).
+XM1A da vin tail vwell sg13_lv_pmos w=10u l=0.25u ng=5  $ 5 um2 a side for 1.4 mV Vth offset, gm/ID 15 at ff_hot
+XM1B da vin tail vwell sg13_lv_pmos w=10u l=0.25u ng=5  $ as XM1A
+XM2A db tap_hi tail vwell sg13_lv_pmos w=10u l=0.25u ng=5  $ as XM1A
+XM2B db tap_hi tail vwell sg13_lv_pmos w=10u l=0.25u ng=5  $ as XM1A
 
-* regenerative latch, clock switches between the outputs and the PMOS half
-XM3 ma yb ka vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ 16 um bought little offset, so kept small
-XM4 mb ya kb vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ as XM3
-XS1 ya clkn ma vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ 1.5x XM3, adds little series resistance
-XS2 yb clkn mb vdd sg13_lv_pmos w=6u l=0.13u ng=2  $ as XS1
-XM5 ya yb vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ half of XM3, only restores the low side
-XM6 yb ya vss vss sg13_lv_nmos w=2u l=0.13u ng=1  $ as XM5
+* Cascodes, gates on vss, each well on its own source. They hold da and db still while pa
+* and pb follow the latch, so the pair's gate-drain capacitance carries no kick to vin.
+XK1 pa vss da da sg13_lv_pmos w=4u l=0.25u ng=2  $ cascode, vin side, 10 uA at Vsg 0.42 (ff_hot) to 0.57 V (ss_cold)
+XK2 pb vss db db sg13_lv_pmos w=4u l=0.25u ng=2  $ as XK1, tap side
 
-* reset to vss
-XR7 ya clkn vss vss sg13_lv_nmos w=1u l=0.13u  $ resets ya well inside 2.5 ns at ss_cold
-XR8 yb clkn vss vss sg13_lv_nmos w=1u l=0.13u  $ as XR7
+* Catch devices. Far from the tap one side carries the whole tail and its output would rise
+* above the cascode's source, so both would leave saturation and pass the kick again.
+XQ1 vss vss da vwell sg13_lv_pmos w=1u l=0.5u  $ takes 0.5 to 0.9 uA at balance, 10% of the gain
+XQ2 vss vss db vwell sg13_lv_pmos w=1u l=0.5u  $ as XQ1
 
-* Two equal inverters on each side, for the reason given in bagra_slice_n.
-XB1 sa ya vdd vss sg13g2_inv_1  $ smallest kit inverter, 181/217 ps into 5 fF at ss_cold
-XB2 sb yb vdd vss sg13g2_inv_1  $ as XB1
-XB3 ra sa vdd vss sg13g2_inv_1  $ as XB1
-XB4 rb sb vdd vss sg13g2_inv_1  $ as XB1
+* Preamplifier loads, four bars a side. Separate bars average the 10 nm width error, which
+* dominates the mismatch of a 1 um wide bar.
+XLA1 pa la1 vss rppd w=1u l=32u b=0  $ 33 kOhm a side, 0.3 V at 10 uA, gain 4.8 to 7.9 over the corners
+XLA2 la1 la2 vss rppd w=1u l=32u b=0  $ as XLA1
+XLA3 la2 la3 vss rppd w=1u l=32u b=0  $ as XLA1
+XLA4 la3 vss vss rppd w=1u l=32u b=0  $ as XLA1
+XLB1 pb lb1 vss rppd w=1u l=32u b=0  $ as XLA1
+XLB2 lb1 lb2 vss rppd w=1u l=32u b=0  $ as XLA1
+XLB3 lb2 lb3 vss rppd w=1u l=32u b=0  $ as XLA1
+XLB4 lb3 vss vss rppd w=1u l=32u b=0  $ as XLA1
 
-* NOR SR latch, rb high sets q
-XL1 lp1 ra vdd vdd sg13_lv_pmos w=2u l=0.13u  $ two in series, so twice XL3
+* StrongARM latch. vin above the tap pulls pa below pb, so the pa input drives the set side yp.
+* The tail switch is weak on purpose. pa and pb sit near 0.3 V, and a strong switch gives the
+* inputs about 1 V of gate drive at ff_hot, so the latch integrates little and the length
+* mismatch of XM3 to XM6 reaches the input almost undivided.
+XS0 ls clkn vdd vdd sg13_lv_pmos w=2u l=0.3u  $ limits the latch current, so ls drops and the inputs run at lower gate drive
+XM3 dp pa ls vdd sg13_lv_pmos w=6u l=0.2u ng=3  $ 1.2 um2 for 2.8 mV, divided by the preamplifier's gain
+XM4 dm pb ls vdd sg13_lv_pmos w=6u l=0.2u ng=3  $ as XM3
+
+* Kick cancellation. A copy of each latch input device, its channel on clkn, takes back the
+* gate charge that the latch draws from pa and pb, and the capacitors absorb the rest.
+XC3 clkn pa clkn vdd sg13_lv_pmos w=6u l=0.2u ng=3  $ same gate charge as XM3
+XC4 clkn pb clkn vdd sg13_lv_pmos w=6u l=0.2u ng=3  $ as XC3
+XFA pa vss cap_cmim w=5.8u l=5.8u  $ 50 fF, preamplifier time constant about 3 ns
+XFB pb vss cap_cmim w=5.8u l=5.8u  $ as XFA
+
+* regeneration
+XM5 yp ym dp vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ two thirds of XM3
+XM6 ym yp dm vdd sg13_lv_pmos w=4u l=0.13u ng=2  $ as XM5
+XM7 yp ym vss vss sg13_lv_nmos w=2u l=0.13u  $ restores the low side only
+XM8 ym yp vss vss sg13_lv_nmos w=2u l=0.13u  $ as XM7
+
+* discharge to vss in reset
+XR4 yp clkn vss vss sg13_lv_nmos w=1u l=0.13u  $ clears yp well inside 2.5 ns at ss_cold
+XR5 ym clkn vss vss sg13_lv_nmos w=1u l=0.13u  $ as XR4
+XR6 dp clkn vss vss sg13_lv_nmos w=1u l=0.13u  $ as XR4
+XR7 dm clkn vss vss sg13_lv_nmos w=1u l=0.13u  $ as XR4
+
+* Two equal inverters on each side. yp and ym hover near mid-rail before they split, where
+* the SR latch's unequal, state-dependent input load moved the threshold by up to 40 mV.
+XB1 sp yp vdd vss sg13g2_inv_1  $ smallest kit inverter
+XB2 sm ym vdd vss sg13g2_inv_1  $ as XB1
+XB3 rp sp vdd vss sg13g2_inv_1  $ as XB1
+XB4 rm sm vdd vss sg13g2_inv_1  $ as XB1
+
+* NOR SR latch, rp high sets q
+XL1 lp1 rm vdd vdd sg13_lv_pmos w=2u l=0.13u  $ two in series, so twice XL3
 XL2 q qb lp1 vdd sg13_lv_pmos w=2u l=0.13u  $ as XL1
-XL3 q ra vss vss sg13_lv_nmos w=1u l=0.13u  $ drives one kit inverter
+XL3 q rm vss vss sg13_lv_nmos w=1u l=0.13u  $ drives one kit inverter
 XL4 q qb vss vss sg13_lv_nmos w=1u l=0.13u  $ as XL3
 
 * qb side has en in its stack, so en low holds q low
-XL5 lp2 rb vdd vdd sg13_lv_pmos w=2u l=0.13u  $ as XL1
+XL5 lp2 rp vdd vdd sg13_lv_pmos w=2u l=0.13u  $ as XL1
 XL6 qb q lp2 vdd sg13_lv_pmos w=2u l=0.13u  $ as XL1
 XL7 qb en vdd vdd sg13_lv_pmos w=1u l=0.13u  $ pulls qb up alone, only when en is low
-XL8 qb rb ln2 vss sg13_lv_nmos w=1u l=0.13u  $ as XL3
+XL8 qb rp ln2 vss sg13_lv_nmos w=1u l=0.13u  $ as XL3
 XL9 qb q ln2 vss sg13_lv_nmos w=1u l=0.13u  $ as XL3
 XL10 ln2 en vss vss sg13_lv_nmos w=1u l=0.13u  $ as XL3
 

@@ -116,7 +116,7 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T4
      - The input node was kicked by 16.8 mV at tt and 33.5 mV at ff_hot inside the decision window. It carries the sum of every slice's kick while each tap carries only its own, so the difference lands on the thresholds and changes with the input level.
      - blocks the specification
-     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node: its outputs follow the latch, and the preamplified cut kicked vin_int by 32 to 36 mV (runs/slices/next/README.md). A cascode between the pairs and their loads is the next step.
+     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node: its outputs follow the latch, and the preamplified cut kicked vin_int by 32 to 36 mV (runs/slices/preamp/README.md). A cascode between the pairs and their loads is the next step.
      - convert.vin_kick_mv (row vin_kick); kick bench at every corner (row kick_errors)
    * - T5
      - The reference overshoots at wake-up, to 1.17 V at ff_hot and 0.97 V at tt against 0.85 V, because the output device's gate was parked at ground and drove 10 pF at full strength until the loop caught it. The codes at mid-code 29 ran 30 22 19 before they settled.
@@ -137,12 +137,12 @@ The first whole converter, with every block as first-cut transistors and the enc
      - A StrongARM with its input pair on the input node still kicks it, because each conducting pair swings from cut-off to full triode every cycle, about 0.9 pC a cycle at tap 30 with the pair sizes that the offset needs.
      - blocks the specification
      - Every slice becomes a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, but their drains still follow the latch (see T4).
-     - kick bench and convert.vin_kick_mv at every corner; runs/slices/next/README.md
+     - kick bench and convert.vin_kick_mv at every corner; runs/slices/preamp/README.md
    * - T9
      - The gate area that the offset needs does not fit a 1.5 pF input. The preamplifier gates come to about 1.9 pF, and 2.2 pF with the mux and wire, a time constant near 5 ns with 1 kOhm and the mux.
      - costs margin
      - Input capacitance budget 2.2 pF, mux on-resistance at most 1.4 kOhm at every corner, the inmux bench loaded by the real array.
-     - inmux bench (row mux_ron at 1.4 kOhm, cin_low_pf and cin_high_pf printed at 0.30 V and 0.80 V); the preamplified array read 1.23 to 1.57 pF and 1.42 to 1.93 pF at the crossings and ss_cold (runs/slices/next/crossings.md)
+     - inmux bench (row mux_ron at 1.4 kOhm, cin_low_pf and cin_high_pf printed at 0.30 V and 0.80 V); the preamplified array read 1.23 to 1.57 pF and 1.42 to 1.93 pF at the crossings and ss_cold (runs/slices/preamp/crossings.md)
    * - T10
      - The P kind at tap 15 misses 1.6 ns at ss_cold with a tailed StrongARM pair of 10/0.3 um, 2.2 to 2.9 ns when the first cut's times are scaled.
      - blocks the specification

@@ -83,3 +83,6 @@ The wake-up measurement refused a fast reference
 
 Power-down current read negative
    The powerdown bench read -9.5 uA of analog supply current at tt. In power-down the bias block parks the ibias pin on vdd, so the bench's 10 uA flowed back into the supply and would have hidden that much leakage. The bench now probes the pin and adds its current to the supply's.
+
+The ramp and kick decks counted samples during the wake-up
+   Both decks were written as if the macro ran from the operating point with en high. It does not: the logic's en_analog leaves the operating point low and rises within a nanosecond, so each deck starts with a whole wake-up (`signoff sim` of the kick deck at tt, cut to 60 ns, with vrefp and en_analog saved: vrefp rises from 0 V after 1 ns and peaks at 0.96 V at 12 ns). The kick deck counted from 65 ns and the ramp from its fifth cycle, so a buffer that slews to its level in 80 to 90 ns lost the first tap-30 samples, and the first buffer's overshoot reached the ramp's first samples. Both decks now wait 30 cycles, the 150 ns wake-up limit, before their first counted sample.

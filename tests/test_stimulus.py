@@ -46,3 +46,9 @@ def test_staircase_steps_at_most_two_codes():
     levels = [level for _, level in changes]
     steps = [abs(b - a) for a, b in zip(levels, levels[1:])]
     assert max(steps) == pytest.approx(2 * LSB)
+
+
+def test_counting_waits_out_wake_up():
+    # en_analog is low at the operating point, so the decks start with a wake-up of up to 150 ns
+    assert stimulus.edge(stimulus.ramp_samples()[0]) >= 150e-9
+    assert stimulus.edge(stimulus.kick_samples()[0][0]) >= 150e-9

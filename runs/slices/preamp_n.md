@@ -69,7 +69,7 @@ exact copies of it (XT1, XT2), for 20 uA a slice. The 16 N slices put 32 copies,
 gate, on nbias, which is why the device is no larger. nbias reads 0.341 V at tt, 0.422 V at
 ss_cold and 0.240 V at ff_hot (preamp bench, its reference diode with 0.3 pF beside it). The
 bias block parks the line at ground in power-down, which turns the tail off. In the bias
-block of runs/slices/next, the slice's line is ntail, made by two such diodes at 10 uA
+block, the slice's line is ntail, made by two such diodes at 10 uA
 each, which is the same current density.
 
 A 16/2 um device (ng 4) held the copy closer over the tap range (17.6 to 20.6 uA at ss_cold,
@@ -189,3 +189,116 @@ takes its longest decisions, and are peak-to-peak.
 - Only taps 16 and 31 (offset, preamplifier) and 16 and 17 (decision) were simulated. The
   kick was measured for one slice beside 2 pF, not for the 31 slices of the array, and no
   power-down or whole-converter bench was run with this cut.
+
+## Cascoded preamplifier
+
+In the converter the 31 slices moved vin_int by 32 to 36 mV after each clock edge. Each
+preamplifier output swings by 0.3 to 0.6 V when the latch starts and ends an evaluation, and
+the input pair passed that to vin through its gate-drain capacitance. This cut puts an NMOS
+cascode (XC1, XC2, 24/0.3 um) between each pair drain and its load, so the latch and the
+charge dummies see the cascode drains (dvin, dtap) and the pair drains (cvin, ctap) stay
+within 15 to 30 mV at the tap.
+
+The cascode gates sit on their own line cg, 0.10 V (ss_cold) to 0.14 V (ff_hot) below vdd.
+It is a 120 kOhm rppd from vdd on a 0.5/0.5 um copy of the tail device, with 0.9 pF to vdd.
+With the gates at vdd the cascodes were in triode at ff_hot (0.02 V across them against
+0.17 V needed), because their gate-source voltage there is only 0.35 V. The drop cannot be
+larger, because at tap 31 and ss_cold the pair keeps only 0.11 V across it (0.09 V needed).
+A 0.1 pF capacitor on cg was too small: the outputs' swing reached cg through the cascodes'
+gate-drain capacitance and the kick at the tap rose from 0.05 to 0.18 mV at ss_cold.
+
+The loads went from 40 to 24 kOhm (rppd 0.5/47 um). With the cascode the pair's output
+resistance no longer loads them, so the gain stays at 4.75 or more at ff_hot, and the higher
+output level keeps the cascodes in saturation. The tail devices XT1, XT2, the charge dummies,
+the latch and the SR latch are unchanged. The slice gains four devices on the cascode line
+and cg, and its ports are as before.
+
+Every figure in this section comes from the schematic, simulated with
+
+    signoff sim runs/slices/preamp/cfg.toml BENCH --corner CORNER -j 2 [--samples N]
+
+(the runs used the same configuration in a scratch folder). The kick bench (kick_n.sp)
+drives each slice's vin from an ideal source through 1 kOhm with 2.5 pF to ground and takes
+ntail from the next cut's bias block. Its figures are peak to peak over the last full clock
+cycle, seven cycles after the operating point. The characterisation bench (char_n.sp) holds
+the clock in reset and reads gain (4 mV at the input), the headroom of the pair and the
+cascode (drain-source voltage against the kit's saturation voltage, on XM1A and XC1), the
+static supply current, and the lag of the differential output behind vin for a one-code
+step (both to 90 %).
+
+### Results
+
+| Figure | tt | ss_cold | ff_hot | Goal |
+|---|---|---|---|---|
+| vin kick, tap 16, vin at the tap | 0.071 mV | 0.062 mV | 0.124 mV | 0.15 mV |
+| vin kick, tap 31, vin at the tap | 0.081 mV | 0.071 mV | 0.145 mV | 0.15 mV |
+| vin kick, tap 16, vin 0.25 V | 0.019 mV | 0.014 mV | 0.038 mV | 0.15 mV |
+| vin kick, tap 31, vin 0.25 V | 0.024 mV | 0.017 mV | 0.046 mV | 0.15 mV |
+| vin kick, tap 16, vin 0.85 V | 0.405 mV | 0.243 mV | 0.638 mV | 0.15 mV |
+| vin kick, tap 31, vin 0.85 V | 0.096 mV | 0.080 mV | 0.191 mV | 0.15 mV |
+| Worst tap_hi kick | 1.51 mV | 0.75 mV | 3.50 mV | first cut 16.4, 14.6, 17.0 mV |
+| Gain, tap 16 / tap 31 | 5.67 / 6.32 | 6.53 / 7.59 | 4.75 / 5.04 | at least 4 |
+| Pair drain-source, tap 31 (saturation) | 0.176 V (0.117) | 0.113 V (0.092) | 0.240 V (0.151) | |
+| Cascode drain-source, tap 31 (saturation) | 0.247 V (0.117) | 0.295 V (0.090) | 0.173 V (0.152) | |
+| Static supply current, tap 16 / tap 31 | 20.3 / 24.1 uA | 16.4 / 20.4 uA | 25.2 / 28.4 uA | about 20 to 25 uA |
+| Output lag behind vin, one-code step, tap 16 / 31 | 1.45 / 1.40 ns | 1.56 / 1.50 ns | 1.36 / 1.31 ns | within one cycle |
+| Offset sigma, tap 16, 40 samples (mean) | 2.23 mV (+0.22) | 2.08 mV (+0.22) | 2.84 mV (+0.15) | 3.5 mV |
+| Decision time, worst of taps 16, 17 and full scale | 0.293 ns | 0.521 ns | 0.251 ns | 1.6 ns |
+
+The static current includes the cascode line's 1.2 uA. The figures at 0.25 V and at the tap
+meet the goal everywhere, and the kick at 0.85 V for tap 31 meets it at tt and ss_cold.
+
+At tap 16 with vin at 0.85 V the whole tail current (about 20 uA) flows through the vin side,
+and its output falls to 0.57 V (ss_cold), 0.66 V (tt) or 0.75 V (ff_hot), below the cascode's
+source plus its saturation voltage. The cascode goes into triode, cvin follows dvin by 44 to
+130 mV, and the kick is 0.24 to 0.64 mV. That is still 5 to 12 times less than the first cut
+(2.8 to 3.2 mV) but misses the goal. The margin cannot come from the loads, because gain 4
+at ff_hot already needs 0.2 V of drop at balance, nor from cg, which tap 31 at ss_cold pins.
+
+### Offset split
+
+The loads and the gain changed, so two lines of the split above move. The 0.5/47 um rppd
+differ by 0.60 % (0.43 % each), 0.30 mV at ff_hot and 0.24 mV at tt over gm/ID. The latch's
+6.2 mV reaches the input divided by 4.75 (ff_hot) and 5.7 (tt), 1.31 and 1.09 mV. The
+cascodes' own mismatch is divided by their gm times ro and is left out. The total becomes
+2.25 mV at ff_hot and 2.13 mV at tt, against the 2.84 and 2.23 mV read on 40 samples.
+
+### Runs
+
+Attempts are named by their changes from the first cut of this folder. The first cut is the
+slice before this section, and the final cut is circuits/bagra_slice_n.spice.
+
+| Run | Netlist | Bench | Corners | Result |
+|---|---|---|---|---|
+| 1 | first cut | kick | tt, ss_cold, ff_hot | vin kick 1.54 to 3.24 mV, worst at tap 16 and 0.85 V; tap_hi kick 14.6 to 17.0 mV |
+| 2 | cascode 12/0.3 um, gates at vdd, 40 kOhm | kick, char | ss_cold | kick 0.13 mV (tap 16) and 0.27 mV (tap 31) at the tap, 2.03 mV at tap 16 and 0.85 V; cascode at tap 31 in triode (0.055 V against 0.098 V); step lag not read (window too short) |
+| 3 | cascode 24/0.5 um, gates at vdd, 40 kOhm | kick, char | ss_cold | stopped before it finished, to stay within two simulator processes |
+| 4 | cascode 24/0.3 um, gates at vdd, 26.7 kOhm | char | ss_cold, ff_hot | gain 7.3 to 8.5 (ss_cold), 4.6 to 4.9 (ff_hot); cascode at tap 31 in triode at ff_hot (0.020 V against 0.165 V) |
+| 5 | cascode 24/0.5 um, gates at vdd, 26.7 kOhm | char | ss_cold, ff_hot | as run 4, gain 4.5 to 4.8 at ff_hot, cascode in triode at ff_hot |
+| 6 | as run 4 | kick | ss_cold, ff_hot | ss_cold 0.05 to 0.14 mV except 0.54 mV at tap 16 and 0.85 V; ff_hot 0.46 to 0.83 mV except at 0.25 V |
+| 7 | cascode 24/0.3 um, cg on 80 kOhm, 0.1 pF, 24 kOhm | char | ss_cold, ff_hot | cascode at ff_hot just in triode (0.12 V against 0.15 V) |
+| 8 | cascode 24/0.3 um, cg on 120 kOhm, 0.1 pF, 24 kOhm | char | ss_cold, ff_hot | both devices in saturation at both corners, gain 6.5 to 7.6 and 4.75 to 5.04 |
+| 9 | as run 8 | kick | ss_cold, ff_hot | 0.08 to 0.39 mV (ss_cold) and 0.13 to 0.82 mV (ff_hot); cg followed the outputs |
+| 10 | as run 8 with 0.9 pF on cg (final devices) | kick | tt, ss_cold, ff_hot | as the results table |
+| 11 | final devices | decision | tt, ss_cold, ff_hot | tdec_n_ns 0.293, 0.521, 0.251 |
+| 12 | final devices | slice_offset, 40 samples | tt, ss_cold, ff_hot | offset_n_mv sigma 2.23, 2.08, 2.84 mV |
+| 13 | final cut | char | tt, ss_cold, ff_hot | as the results table |
+| 14 | final cut | kick | tt, ss_cold, ff_hot | same figures as run 10 |
+
+Runs 2 to 12 simulated copies of the slice in a scratch folder. Runs 10 to 12 had the same
+devices as the final cut, whose comments were written afterwards.
+
+### Not met, not run
+
+- The kick at tap 16 with vin at 0.85 V (0.24 to 0.64 mV), and at tap 31 with vin at 0.85 V
+  at ff_hot (0.19 mV), miss 0.15 mV. A clamp on the low output or a cascode line that tracks
+  the pair's source would be the next things to try.
+- The offset sigma at ff_hot (2.84 mV) is above the 2.5 mV design target, within the limit.
+- The charge dummies were not removed in any run, so whether they still earn their place is
+  open. The kick was not read for taps between 16 and 31 or for vin between the three
+  levels, nor in the whole converter.
+- The tap_hi kick is 3.5 mV at worst (ff_hot, tap 16, vin 0.25 V), down from 17 mV.
+- No power-down or wake-up run was made with this cut. In power-down ntail is parked at
+  ground, so cg rests at vdd. After enable it settles with 120 kOhm and 0.9 pF, a time
+  constant of about 0.1 us, and until then the cascodes sit as they did with their gates at
+  vdd (in triode at ff_hot). That is close to the 120 ns wake-up target and must be checked.
