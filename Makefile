@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_encoder.sv
 
-.PHONY: all build venv tables logic synth layout rules size-refbuf logic-bench test signoff sim crossings clean
+.PHONY: all build venv tables logic synth layout rules plots size-refbuf logic-bench test signoff sim crossings clean
 
 all: build
 
@@ -65,11 +65,15 @@ build/gds/bagra_slice_n.gds: build/gds/bagra_slice_p.gds circuits/bagra_slice_n.
 build/gds/bagra_slice_array.gds: build/gds/bagra_slice_n.gds build/gds/bagra_ladder_tail.gds circuits/bagra_slice_array.spice scripts/layout/array.py
 	$(PYTHON) scripts/layout/array.py
 
-build/gds/bagra_ladder_tail.gds: $(VENV)/ready scripts/layout/ladder.py scripts/layout/pcells.py
+build/gds/bagra_ladder_tail.gds: $(VENV)/ready scripts/layout/ladder.py scripts/layout/slice_p.py scripts/layout/pcells.py
 	$(PYTHON) scripts/layout/ladder.py
 
 rules: layout
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout/rules.py build/gds/$$cell.gds $$cell || exit 1; done
+
+# the layout plots in doc/
+plots: layout
+	$(KLAYOUT_PYTHON) scripts/layout/plot.py
 
 # particle-swarm sizing of the reference buffer, record in runs/size_refbuf
 size-refbuf: venv tables

@@ -101,8 +101,8 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T1
      - The comparator has no integration gain. Its input pairs have grounded sources and no tail, so at tt and ff_hot they start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, and the latch's own mismatch reaches the input with a gain below one. Offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt from 39 of 40 samples and 66 mV at ff_hot, and the ramp at tt lost 19 codes.
      - blocks the specification
-     - Each slice becomes a static preamplifier of its kind on a tail current source, then a StrongARM latch and the SR latch (see T8). That cut meets the offset rows in block runs and waits in runs/slices/next for the kick of T4.
-     - slice_offset with 40 samples at every corner (rows offset_sigma_p and offset_sigma_n, open); decision at every corner; ramp rows at every corner; runs/slices/preamp_p.md and preamp_n.md
+     - Each slice is a static preamplifier of its kind on a tail current source, with cascodes to its loads, then a StrongARM latch and the SR latch (see T4 and T8). The P latch's tail switch is weak, so its inputs start evaluation with little gate drive at ff_hot and the latch's length mismatch is divided by the preamplifier's gain. Offset sigma reads 1.79, 1.78 and 2.18 mV (P) and 2.23, 2.08 and 2.84 mV (N) at tt, ss_cold and ff_hot on the schematic (runs/slices/preamp_p.md and preamp_n.md).
+     - slice_offset with 40 samples at every corner (rows offset_sigma_p and offset_sigma_n); decision at every corner; ramp rows at every corner; runs/slices/preamp_p.md and preamp_n.md
    * - T2
      - The mismatch rows were judged at tt alone, because a row with samples runs at the typical corner unless it names its corners. A design good at tt alone would have signed off.
      - blocks the specification
@@ -111,18 +111,18 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T3
      - Minimum-length pairs carry a length mismatch that no width removes. The kit varies L by 2 nm a device, 1.5% of current factor at 0.13 um, and fingers of one instance share one draw.
      - costs margin
-     - The preamplifier pairs of the next cut use longer channels (0.25 um P, 0.4 um N), and each common-centroid half is an instance of its own.
+     - The preamplifier pairs use longer channels (0.25 um P, 0.4 um N), and each common-centroid half is an instance of its own. The P latch's length mismatch at 0.13 um set its offset at ff_hot until the weak tail switch divided it by the preamplifier's gain.
      - slice_offset; runs/slices/preamp_p.md and preamp_n.md (offset split from the kit's coefficients)
    * - T4
      - The input node was kicked by 16.8 mV at tt and 33.5 mV at ff_hot inside the decision window. It carries the sum of every slice's kick while each tap carries only its own, so the difference lands on the thresholds and changes with the input level.
      - blocks the specification
-     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node: its outputs follow the latch, and the preamplified cut kicked vin_int by 32 to 36 mV (runs/slices/preamp/README.md). A cascode between the pairs and their loads is the next step.
+     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node, because its outputs follow the latch (32 to 36 mV in commit 54d477c). Cascodes between the pairs and their loads now hold the pairs' drains still, which brings one slice's kick on 2.5 pF to 0.02 to 0.64 mV (runs/slices/preamp_p.md and preamp_n.md). The sum over a kind still misses the row (signoff/pending).
      - convert.vin_kick_mv (row vin_kick); kick bench at every corner (row kick_errors)
    * - T5
      - The reference overshoots at wake-up, to 1.17 V at ff_hot and 0.97 V at tt against 0.85 V, because the output device's gate was parked at ground and drove 10 pF at full strength until the loop caught it. The codes at mid-code 29 ran 30 22 19 before they settled.
      - costs margin
-     - A start that slews at the first stage's current through the Miller capacitor. It held the overshoot to 12 to 19 mV, but the kick bench then read wrong codes at tap 30, so it is not in the buffer yet.
-     - refbuf.overshoot_mv (printed); convert.wakeup_ns; runs/refbuf/startup.md; signoff/pending
+     - x is parked at vdd, so vrefp slews at the first stage's current through the Miller capacitor. The kick bench's wrong codes at tap 30 with this start came from the bench, which counted samples during the wake-up (doc/failures.rst). The own row buffer_overshoot holds vrefp within 20 mV of its settled value at every corner.
+     - refbuf.overshoot_mv (row buffer_overshoot); convert.wakeup_ns (row wakeup); runs/refbuf/startup.md
    * - T6
      - The wake-up measurement refused a fast reference. It required the first valid code to be 31, so at ff_hot, where the reference is up before the first sample, the run gave no figure although the codes settled 47 ns after enable.
      - blocks the specification (a row not measured)
@@ -136,7 +136,7 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T8
      - A StrongARM with its input pair on the input node still kicks it, because each conducting pair swings from cut-off to full triode every cycle, about 0.9 pC a cycle at tap 30 with the pair sizes that the offset needs.
      - blocks the specification
-     - Every slice becomes a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, but their drains still follow the latch (see T4).
+     - Every slice is a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, and their cascodes keep the latch off their drains (see T4).
      - kick bench and convert.vin_kick_mv at every corner; runs/slices/preamp/README.md
    * - T9
      - The gate area that the offset needs does not fit a 1.5 pF input. The preamplifier gates come to about 1.9 pF, and 2.2 pF with the mux and wire, a time constant near 5 ns with 1 kOhm and the mux.
@@ -146,10 +146,10 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T10
      - The P kind at tap 15 misses 1.6 ns at ss_cold with a tailed StrongARM pair of 10/0.3 um, 2.2 to 2.9 ns when the first cut's times are scaled.
      - blocks the specification
-     - The latch decides on the preamplified difference, and the P preamplifier's pair is sized at ss_cold with its well bias. The next cut decides tap 15 in 0.70 ns at ss_cold.
+     - The latch decides on the preamplified difference, and the P preamplifier's pair is sized at ss_cold with its well bias. The P slice decides tap 15 in 0.95 ns at ss_cold on the schematic, and signoff/slice_p.toml holds its extraction to the same row.
      - decision bench at ss_cold, tap 15 and full scale (row decision_time_p); runs/slices/preamp_p.md
    * - T11
      - One bias line cannot be quiet and quick, and the controller could settle on code 0. Sixteen tails on nbias bring it up in about 40 ns at ss_cold, and until the tails conduct every q stays at its power-down 0.
      - blocks the specification (test mode)
-     - Separate bias lines for each kind's tails, each precharged at enable (runs/slices/next/bagra_bias.spice). They settle in 60 to 65 ns at ss_cold, not 20, because they follow nbias. The controller's settle window holds no 0 and no 31.
-     - runs/bias/tail_settle.md (three attempts); the controller's case is in the logic bench with the controller (signoff/pending)
+     - Separate bias lines for each kind's tails, each a scaled diode at the slices' current density with its own precharge capacitor, on a reference diode that carries only the mirror inputs. The bias block alone settles in 14 to 15.5 ns at every corner, but in the refbuf testbench ptail follows the taps as vrefp rises and comes within 1% only after 40 ns at tt (signoff/pending). The controller's settle window holds no 0 and no 31.
+     - runs/bias/tail_settle.md (nine attempts); refbuf.tail_settle_ns (printed, no row yet); the controller's case is in the logic bench with the controller (signoff/pending)

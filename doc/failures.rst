@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building bagra, with its cause and the fix that was made. Every figure here comes from the schematic (no layout is drawn yet). Entries that name a bench come from `signoff sim` runs of that bench at the corner given, and the kick entries from the array runs recorded in runs/slices/array_kick.md. The runs behind the entries on the clock driver, the slices flipping and the tap kick were made before the records in runs/ were kept, and their logs are lost; their figures are the ones read off at the time.
+Each entry is a failure met while building bagra, with its cause and the fix that was made. Every figure here comes from the schematic, except in the layout entries, whose figures come from the extracted slices. Entries that name a bench come from `signoff sim` runs of that bench at the corner given, and the kick entries from the array runs recorded in runs/slices/array_kick.md. The runs behind the entries on the clock driver, the slices flipping and the tap kick were made before the records in runs/ were kept, and their logs are lost; their figures are the ones read off at the time.
 
 Logic and co-simulation
 -----------------------
@@ -58,16 +58,28 @@ Offset search too narrow
    The slice-offset bench searched 30 mV either side of the tap, and some mismatch samples lay outside, which gave no figure. It now searches 120 mV either side in 12 halvings and still reports a threshold at the edge of that range as no measurement.
 
 Comparator offset ten to twenty times the limit
-   The first slices were StrongARM latches with grounded-source input pairs and no tail. At tt and ff_hot those pairs start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, so they act as resistors under the latch and its own mismatch reaches the input with a gain below one. The offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt and up to 66 mV at ff_hot (slice_offset, 40 samples, runs/slices/offset.md). The next cut of each slice has a static preamplifier of its kind on a tail current source, with a gain of 4.9 to 9 at every corner, ahead of its StrongARM latch, and meets the offset rows in block runs (runs/slices/preamp_p.md and preamp_n.md). It is not in the converter yet, for the reason in the next entry but one.
+   The first slices were StrongARM latches with grounded-source input pairs and no tail. At tt and ff_hot those pairs start evaluation with 0.65 V or more of gate drive and tens of millivolts across them, so they act as resistors under the latch and its own mismatch reaches the input with a gain below one. The offset sigma read 34.5 mV (P) and 29.5 mV (N) at tt and up to 66 mV at ff_hot (slice_offset, 40 samples, runs/slices/offset.md). The next cut of each slice has a static preamplifier of its kind on a tail current source, with a gain of 4.9 to 9 at every corner, ahead of its StrongARM latch, and meets the offset rows in block runs (runs/slices/preamp_p.md and preamp_n.md).
 
 The latch kicked the preamplifier outputs
    In the first P slice with a preamplifier, the latch's gate charge kicked the preamplifier's outputs by 0.3 to 0.8 V through their 33 kOhm loads at each evaluation, which reached vin through the pair (2.2 to 3.1 mV on vin from one slice at tt). A copy of each latch input device with its channel on clkn now takes about the same charge back as clkn falls, and 50 fF on each output absorbs the rest, which leaves about 1 mV.
 
 The preamplified slices kicked the input node in the array
-   With both preamplified kinds in the converter (commit 54d477c), vin_int moved by 32 to 36 mV inside the decision window, the kick bench read 3, 9 and 2 wrong codes at tt, ss_cold and ff_hot, and the staircase read codes 14 and 13 one high at ss_cold. The preamplifier's outputs still swing by 0.1 to 0.4 V at the latch's edges and reach vin_int through the input pairs' gate-drain capacitance, about 1.5 mV a slice, and the conducting slices of a kind add up. Not fixed yet: the first cut stays in the converter, and the preamplified cut waits in runs/slices/next for a cascode between its pairs and loads.
+   With both preamplified kinds in the converter (commit 54d477c), vin_int moved by 32 to 36 mV inside the decision window, the kick bench read 3, 9 and 2 wrong codes at tt, ss_cold and ff_hot, and the staircase read codes 14 and 13 one high at ss_cold. The preamplifier's outputs still swing by 0.1 to 0.4 V at the latch's edges and reach vin_int through the input pairs' gate-drain capacitance, about 1.5 mV a slice, and the conducting slices of a kind add up. Each pair now reaches its loads through a cascode, which holds the pair's drains still while the latch moves the outputs. One slice's kick on 2.5 pF fell from 0.6 to 3.2 mV to 0.02 to 0.64 mV, and the kick bench reads no wrong code. The sum over a kind still misses the 4.7 mV row (signoff/pending).
 
 The reference overshoots at wake-up
-   vrefp peaks at 1.17 V at ff_hot and 0.97 V at tt against 0.85 V (refbuf bench). The output device's gate is parked at ground in power-down, so the output device charges 10 pF at full strength until the loop catches it, and the codes at mid-code 29 run 30 22 19 before they settle. Parking the gate at vdd instead, so that vrefp slews at the first stage's current over the Miller capacitor, brought the overshoot to 12 to 19 mV (runs/refbuf/startup.md), and a filter on the sink's gates to 5 to 14 mV. Not fixed yet: with either change the kick bench read 4 or 5 wrong codes at tap 30 at every corner (CI run of commit 2749735, and `signoff sim` runs without the filter), where the first buffer reads none at tt in the same tree, so the first buffer stays. Why a power-down device moves the kick bench, which starts with en high, is not known yet.
+   vrefp peaked at 1.17 V at ff_hot and 0.97 V at tt against 0.85 V (refbuf bench). The output device's gate was parked at ground in power-down, so it charged 10 pF at full strength until the loop caught it, and the codes at mid-code 29 ran 30 22 19 before they settled. The gate now parks at vdd, so vrefp slews at the first stage's current over the Miller capacitor, and the overshoot reads 15.0 mV at tt with the present bias block (`signoff sim signoff/bagra.toml refbuf --corner tt`). The kick bench's wrong codes at tap 30 that this start seemed to cause came from the bench itself (see the entry on the ramp and kick decks below).
+
+Offset of the cascoded P slice at ff_hot
+   With its cascodes the P slice read 3.56 mV of offset sigma at ff_hot (40 samples, schematic). Its outputs sit near 0.3 V, so the PMOS latch inputs started evaluation with about 1 V of gate drive behind a wide tail switch, the latch integrated little, and the 2 nm length mismatch of the 0.13 um cross-coupled devices reached the input nearly undivided. Shifting one device at a time by 10 mV or 10 nm and bisecting the threshold accounted for 3.52 mV. A weak tail switch (2/0.3 um) brings it to 2.18 mV at ff_hot (runs/slices/preamp_p.md), at the price of a larger kick at ff_hot.
+
+Tail lines that followed a slow nbias
+   The tail lines took 60 to 65 ns to settle at ss_cold, because nbias was the bench current's own diode and 10 uA had to charge every mirror gate on it. The bench current now runs into a reference diode that carries only the mirror inputs, and each line is a scaled diode at the slices' current density with its own precharge capacitor, which settles within 15.5 ns at every corner (runs/bias/tail_settle.md).
+
+Layout
+------
+
+Extracted thresholds moved by unequal wiring
+   The first routing of the P slice passed DRC and LVS but moved its extracted threshold by 22 mV at tt and 14 mV at ss_cold, and at ff_hot the bench found no threshold within 30 mV. The operating point was still balanced. A few femtofarads of unequal wiring on pa and pb, dp and dm, yp and ym, and sp and sm set it, which removing the wiring capacitance group by group showed. Both slices are now drawn mirror-symmetric about their centre line, and each pair's nets share a track height. The N slice's first routing moved its threshold by 2.6 to 8.5 mV for the same reason, because the vdd strap split the ya and yb tracks.
 
 Measurement
 -----------
@@ -86,3 +98,6 @@ Power-down current read negative
 
 The ramp and kick decks counted samples during the wake-up
    Both decks were written as if the macro ran from the operating point with en high. It does not: the logic's en_analog leaves the operating point low and rises within a nanosecond, so each deck starts with a whole wake-up (`signoff sim` of the kick deck at tt, cut to 60 ns, with vrefp and en_analog saved: vrefp rises from 0 V after 1 ns and peaks at 0.96 V at 12 ns). The kick deck counted from 65 ns and the ramp from its fifth cycle, so a buffer that slews to its level in 80 to 90 ns lost the first tap-30 samples, and the first buffer's overshoot reached the ramp's first samples. Both decks now wait 30 cycles, the 150 ns wake-up limit, before their first counted sample.
+
+Equal ramp counts were refused
+   Once the slices met their offset rows, both ramp draws at tt read a DNL of 0.25 LSB, no missing code and no fall (CI run of commit fc15e24), and signoff refused the three ramp rows, because equal samples show nothing of mismatch. The ramp deck now prints the macro's mean supply current over the counted samples beside its counts.

@@ -1,7 +1,4 @@
 """Draws the ladder ends bagra_ladder_tail and bagra_ladder_top into build/gds."""
-import json
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,11 +6,11 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from drawing import LABEL_TEXT, M1, M2, M3, V1, V2, rect  # noqa: E402
+import slice_p  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build/layout/ladder"
 GDS = ROOT / "build/gds"
-KLAYOUT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 
 # Unit grid, as in the slice's ladder row
 PITCH = 13.2
@@ -47,22 +44,10 @@ def tie_name(length):
 
 
 def make_pcells(tie_lengths):
-    request = [{"name": UNIT, "pcell": "rppd", "params": {"w": "10u", "l": "1u", "b": "0"}}]
+    request = {UNIT: ("rppd", {"w": "10u", "l": "1u", "b": "0"})}
     for length in sorted(set(tie_lengths)):
-        request.append({"name": tie_name(length), "pcell": "ptap1",
-                        "params": {"w": f"{TIE_WIDTH:g}u", "l": f"{length:g}u"}})
-    folder = WORK / "pcells"
-    folder.mkdir(parents=True, exist_ok=True)
-    listing = WORK / "pcells.json"
-    listing.write_text(json.dumps(request, indent=1))
-    subprocess.run([KLAYOUT_PYTHON, str(Path(__file__).resolve().parent / "pcells.py"),
-                    str(listing), str(folder)], check=True)
-    cells = {}
-    for item in request:
-        library = gdstk.read_gds(str(folder / f"{item['name']}.gds"))
-        cells[item["name"]] = next(cell for cell in library.top_level()
-                                   if cell.name == item["name"])
-    return cells
+        request[tie_name(length)] = ("ptap1", {"w": f"{TIE_WIDTH:g}u", "l": f"{length:g}u"})
+    return slice_p.make_pcells(request, WORK)
 
 
 class Ladder:

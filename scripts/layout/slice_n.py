@@ -1,6 +1,4 @@
 """Draws bagra_slice_n from kit PCells and the kit's sg13g2_inv_1 into build/gds/bagra_slice_n.gds."""
-import json
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 from drawing import (GAP, LABEL_TEXT, M1, M3, M5, NWELL, TM1, TV1, V1, VIA, Group,  # noqa: E402
                      Router, boxes, rect, square, via_column)
-from slice_p import KLAYOUT_PYTHON, kit_inverter, pcell_name  # noqa: E402
+from slice_p import device_rows, kit_inverter, make_pcells, pcell_name  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build/layout/slice_n"
@@ -184,22 +182,6 @@ def piece_length(name, length):
     return int(value) if value == int(value) else value
 
 
-def make_pcells(request):
-    folder = WORK / "pcells"
-    folder.mkdir(parents=True, exist_ok=True)
-    listing = WORK / "pcells.json"
-    listing.write_text(json.dumps(
-        [{"name": name, "pcell": pcell, "params": params}
-         for name, (pcell, params) in request.items()], indent=1))
-    subprocess.run([KLAYOUT_PYTHON, str(Path(__file__).resolve().parent / "pcells.py"),
-                    str(listing), str(folder)], check=True)
-    cells = {}
-    for name in request:
-        library = gdstk.read_gds(str(folder / f"{name}.gds"))
-        cells[name] = next(cell for cell in library.top_level() if cell.name == name)
-    return cells
-
-
 def bars_and_cap(cells):
     """Preamplifier loads and the cascode gate resistor as bars, with the gate capacitor over them.
 
@@ -290,7 +272,7 @@ def widened_well(group):
 def main():
     check_p_edge()
     check_join()
-    cells = make_pcells(variants())
+    cells = make_pcells(variants(), WORK)
     inverter = kit_inverter()
 
     transistors = {row[0]: row for row in TRANSISTORS}
@@ -298,33 +280,8 @@ def main():
     resistors = {row[0]: row for row in SCHEMATIC.resistors}
     capacitors = {row[0]: row for row in SCHEMATIC.capacitors}
 
-    def device_group(item):
-        name = item.rstrip("~*")
-        if name in transistors:
-            _, kind, width, length, fingers, drain, gate, source, bulk = transistors[name]
-            group = Group.mos(cells[pcell_name(kind, width, length, fingers)],
-                              drain, gate, source, both=item.endswith("*"))
-        elif name in inverters:
-            _, net_in, net_out = inverters[name]
-            group = Group.inverter(inverter, net_in, net_out)
-        elif name.startswith("ntap:"):
-            group = Group.tie(cells["sg13g2_ntap1_1_1"], name.split(":")[1])
-        elif name == "ptap":
-            group = Group.tie(cells["sg13g2_ptap1_1_1"], "vss")
-        else:
-            raise KeyError(name)
-        return group.mirrored() if item.endswith("~") else group
-
-    rows = []
-    for row_name, members in ROWS:
-        wells = [[]]
-        for member in members:
-            if member == "|":
-                wells.append([])
-            else:
-                wells[-1].append(device_group(member))
-        group = Group.row(wells, is_inverter_row=row_name == "buffers", pmos=row_name in PMOS_ROWS)
-        rows.append((row_name, widened_well(group)))
+    rows = [(name, widened_well(group)) for name, group in
+            device_rows(ROWS, transistors, inverters, cells, inverter, PMOS_ROWS)]
     loads = bars_and_cap(cells)
 
     # same outline as the P slice

@@ -88,10 +88,11 @@ def variants():
     return request
 
 
-def make_pcells(request):
-    folder = WORK / "pcells"
+def make_pcells(request, work=WORK):
+    """Kit PCells by name, each made alone in KLayout; request maps name to (pcell, params)."""
+    folder = work / "pcells"
     folder.mkdir(parents=True, exist_ok=True)
-    listing = WORK / "pcells.json"
+    listing = work / "pcells.json"
     listing.write_text(json.dumps(
         [{"name": name, "pcell": pcell, "params": params}
          for name, (pcell, params) in request.items()], indent=1))
@@ -113,15 +114,8 @@ def kit_inverter():
     return inverter
 
 
-def main():
-    cells = make_pcells(variants())
-    inverter = kit_inverter()
-
-    transistors = {row[0]: row for row in TRANSISTORS}
-    inverters = {row[0]: row for row in INVERTERS}
-    resistors = {row[0]: row for row in RESISTORS}
-    capacitors = {row[0]: row for row in CAPACITORS}
-
+def device_rows(rows, transistors, inverters, cells, inverter, pmos_rows):
+    """Rows of device groups from a row table, each row split into wells at "|"."""
     def device_group(item):
         name = item.rstrip("~*")
         if name in transistors:
@@ -139,16 +133,29 @@ def main():
             raise KeyError(name)
         return group.mirrored() if item.endswith("~") else group
 
-    rows = []
-    for row_name, members in ROWS:
+    built = []
+    for row_name, members in rows:
         wells = [[]]
         for member in members:
             if member == "|":
                 wells.append([])
             else:
                 wells[-1].append(device_group(member))
-        rows.append((row_name, Group.row(wells, is_inverter_row=row_name == "buffers",
-                                         pmos=row_name in PMOS_ROWS)))
+        built.append((row_name, Group.row(wells, is_inverter_row=row_name == "buffers",
+                                          pmos=row_name in pmos_rows)))
+    return built
+
+
+def main():
+    cells = make_pcells(variants())
+    inverter = kit_inverter()
+
+    transistors = {row[0]: row for row in TRANSISTORS}
+    inverters = {row[0]: row for row in INVERTERS}
+    resistors = {row[0]: row for row in RESISTORS}
+    capacitors = {row[0]: row for row in CAPACITORS}
+
+    rows = device_rows(ROWS, transistors, inverters, cells, inverter, PMOS_ROWS)
 
     def half(names, capacitor):
         bars = [(cells[pcell_name("rppd", *resistors[name][1:3])], *resistors[name][3:])

@@ -88,3 +88,28 @@ the first buffer in the same tree it read 0 at tt, and so did the tree of commit
 The wrong codes fall in the first ten cycles after the bench's start, at the level a
 quarter of a code above tap 30, some reading one code high and some one code low. The cause
 is not found yet, so bagra_refbuf is the first cut again and the overshoot stays open.
+
+## x parked at vdd again, without the filter
+
+The kick bench's wrong codes had nothing to do with the buffer's loop. The logic's en_analog
+is low at the operating point, so the kick deck started with a wake-up, and it counted its
+first samples 65 ns after the start, before a slewing vrefp had arrived (`signoff sim` of the
+kick deck cut to 60 ns with vrefp and en_analog saved, at tt). The ramp and kick decks now
+wait 30 cycles, the 150 ns wake-up limit, before their first counted sample, and the buffer
+parks x at vdd again. The sink gate filter stays out, because the bias block's lines no
+longer follow nbias (runs/bias/tail_settle.md).
+
+The runs below are the refbuf testbench with the present circuits (cascoded preamplified
+slices), `signoff sim CONFIG refbuf --corner CORNER`, schematic.
+
+| Bias block | Corner | pm_deg | startup_ns | overshoot_mv | vrefp_dip_mv |
+|---|---|---|---|---|---|
+| tail lines on the old nbias | tt | 64.83 | 88.1 | 19.5 | 0.37 |
+| tail lines on the old nbias | ss_cold | 64.34 | 94.5 | 18.8 | 0.14 |
+| present bias block | tt | 65.20 | 84.3 | 15.0 | 0.04 |
+
+The present bias block holds nbias more firmly (its reference diode runs at 60 uA), so the
+rising vrefp kicks it less through the sink's gate-drain capacitance, and the tail current
+stays closer to 40 uA at the end of the slew. The other corners are judged in CI by the own
+row buffer_overshoot. With the extracted slices the same testbench did not finish within
+30 minutes at tt (runs/cpu/extracted.md).
