@@ -49,6 +49,8 @@ That CI run ended SIGNOFF FAIL on the three ramp rows alone. Both mismatch draws
 
 The extracted P slice decides in 1.573 ns at ss_cold, 27 ps inside its limit. Its weak latch tail switch, which holds its offset at ff_hot, costs that speed, and the extracted wiring adds 0.6 ns to the schematic's 0.955 ns.
 
+At the four crossings of the ranges (runs/crossings.md, decision, inmux and refbuf benches), ss_cold with bcs passives misses two own rows: the idle-pin error of the mux reads 230 mV and the buffer overshoots by 23.9 mV. Both are open in signoff/pending.
+
 The input capacitance of vin_int with the whole array reads 1.14 and 1.08 pF at 0.30 and 0.80 V at tt, 1.08 and 1.04 pF at ss_cold and 1.26 and 1.22 pF at ff_hot (inmux bench). The main open row of the converter is the kick on vin_int, and the N preamplifier near full scale causes most of it at ff_hot. The ramp's CPU time and CI's time are in runs/cpu.
 
 The drawn slices, from the same CI run (`signoff run signoff/slice_p.toml` and `signoff/slice_n.toml`, extracted with Magic, capacitance only):

@@ -2,9 +2,12 @@
 
 The shortest bench of each block was run once, outside CI, at four crossings of the
 specification's ranges, with `signoff sim scripts/crossings.toml BENCH --corner CORNERS`
-(`make crossings` runs the decision, inmux and refbuf benches there). The circuits are those
-of commit 862cb39: the first-cut slices and the slew-limited reference buffer. Every figure
-comes from the schematic.
+(`make crossings` runs the decision, inmux and refbuf benches there). The figures below
+come from the circuits of commit 20e8224 (cascoded preamplified slices, the present bias block
+and the slew-limited reference buffer), run with `signoff sim scripts/crossings.toml decision
+inmux refbuf --corner ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 8`. Every figure comes from
+the schematic. The first-cut slices' figures at the same crossings (commit 862cb39) are in the
+git history of this file, and the first preamplified cut's in runs/slices/preamp/crossings.md.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -20,27 +23,42 @@ full-scale steps. Limit 1.6 ns.
 
 | Crossing | tdec_p_ns | tdec_n_ns |
 |---|---|---|
-| ss_hot_low | 0.795 | 0.657 |
-| ff_hot_low | 0.476 | 0.424 |
-| ss_cold_bcs | 1.323 | 0.879 |
-| ff_hot_wcs | 0.356 | 0.283 |
+| ss_hot_low | 0.983 | 0.468 |
+| ff_hot_low | 0.643 | 0.310 |
+| ss_cold_bcs | 0.976 | 0.547 |
+| ff_hot_wcs | 0.469 | 0.229 |
 
 ## Input mux (inmux bench, slice array as load)
 
-| Crossing | ron_max_ohm | idle_error_mv | switch_ns | cin at 0.30 V | cin at 0.80 V |
-|---|---|---|---|---|---|
-| ss_hot_low | 303 | 0.011 | 5.25 | 0.91 pF | 0.99 pF |
-| ff_hot_low | 112 | 0.310 | 5.02 | 0.99 pF | 1.08 pF |
-| ss_cold_bcs | 1251 | 0.0003 | 5.51 | 0.88 pF | 0.97 pF |
-| ff_hot_wcs | 72 | 0.371 | 5.05 | 1.02 pF | 1.17 pF |
+| Crossing | ron_max_ohm | idle_error_mv | cin at 0.30 V | cin at 0.80 V |
+|---|---|---|---|---|
+| ss_hot_low | 301 | 0.011 | 1.21 pF | 1.38 pF |
+| ff_hot_low | 112 | 0.305 | 1.27 pF | 1.59 pF |
+| ss_cold_bcs | 1251 | 230 | 1.05 pF | 1.00 pF |
+| ff_hot_wcs | 72 | 0.360 | 1.35 pF | 1.36 pF |
 
-Both blocks hold their rows (mux_ron at most 1400 Ohm, mux_idle_error at most 1.875 mV,
-decision time at most 1.6 ns) at every crossing. The same benches with the preamplified
-slices are in slices/next/crossings.md.
+## Reference buffer (refbuf bench, bias block and clocking array)
 
-## Not run
+| Crossing | pm_deg | startup_ns | overshoot_mv | tail_settle_ns (printed) |
+|---|---|---|---|---|
+| ss_hot_low | 69.6 | 91.5 | 3.9 | 50 |
+| ff_hot_low | 67.7 | 67.1 | 7.2 | 40 |
+| ss_cold_bcs | 63.6 | 82.0 | 23.9 | 40 |
+| ff_hot_wcs | 67.8 | 73.2 | 4.9 | 40 |
 
-The refbuf bench (buffer and bias with the clocking array, about 20 minutes a crossing) was
-not run at the crossings, to leave the cores to the corner runs. The ladder, whose ratios
-hold at every resistor corner by construction, has no bench of its own. Both stay on the
-open list.
+## Misses
+
+Two rows fail at ss_cold_bcs (ss, 1.08 V, -40 C with the low-resistance, low-capacitance
+passives), and both are on the open list:
+
+- mux_idle_error reads 230 mV against 1.875 mV. The error comes from the sweep with the
+  vforce path selected and vin idle (eb_max), while the vin path reads 0.00008 mV. The same
+  bench reads 0.00008 mV at ss_cold with wcs passives in CI, and the first-cut slices read
+  0.0003 mV at this crossing, so the cause lies with the present slices or bias block in
+  that DC sweep. It has not been looked into, and no waveform or operating point of the
+  run was read.
+- buffer_overshoot reads 23.9 mV against 20 mV. At ss_cold with wcs passives it reads
+  15.6 mV.
+
+Every other row of the three blocks holds at every crossing. The ladder, whose ratios hold
+at every resistor corner by construction, has no bench of its own.
