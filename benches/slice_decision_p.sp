@@ -3,10 +3,15 @@
 * supplies
 Vdd vdd 0 {vdd}
 
-* input and taps from ideal sources, tap 15 and the tap below it
-Vin vin 0 pwl(0 0.53 1u 0.53)
-Vtaplo tap_lo 0 {vref * 82 / 136}
-Vtaphi tap_hi 0 {vref * 85 / 136}
+* Input through the 1 kOhm source with the gate load of the other slices, and taps 14
+* and 15 through about the ladder's resistance at mid-span
+Vin vsrc 0 pwl(0 0.53 1u 0.53)
+Rsrc vsrc vin 1k
+XCrest vin 0 cap_cmim w=30u l=30u
+Vtaplo tlo 0 {vref * 82 / 136}
+Rtaplo tlo tap_lo 1k
+Vtaphi thi 0 {vref * 85 / 136}
+Rtaphi thi tap_hi 1k
 
 * tail bias: a copy of the bias block's reference diode on 10 uA
 XPdiode pbias pbias vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2

@@ -79,7 +79,10 @@ Layout
 ------
 
 Extracted thresholds moved by unequal wiring
-   The first routing of the P slice passed DRC and LVS but moved its extracted threshold by 22 mV at tt and 14 mV at ss_cold, and at ff_hot the bench found no threshold within 30 mV. The operating point was still balanced. A few femtofarads of unequal wiring on pa and pb, dp and dm, yp and ym, and sp and sm set it, which removing the wiring capacitance group by group showed. Both slices are now drawn mirror-symmetric about their centre line, and each pair's nets share a track height. The N slice's first routing moved its threshold by 2.6 to 8.5 mV for the same reason, because the vdd strap split the ya and yb tracks.
+   The first routing of the P slice passed DRC and LVS but moved its extracted threshold by 22 mV at tt and 14 mV at ss_cold (runs of signoff/slice_p.toml while drawing, whose folders were not kept), and at ff_hot the bench found no threshold within 30 mV. The operating point was still balanced. A few femtofarads of unequal wiring on pa and pb, dp and dm, yp and ym, and sp and sm set it, which removing the wiring capacitance group by group showed. Both slices are now drawn mirror-symmetric about their centre line, and each pair's nets share a track height. The N slice's first routing moved its threshold by 2.6 to 8.5 mV for the same reason, because the vdd strap split the ya and yb tracks.
+
+Two rows missed at ss_cold with bcs passives
+   At the crossing of ss, 1.08 V and -40 C with the low-resistance, low-capacitance passives (runs/crossings.md, schematic), the mux's idle-pin error read 230 mV against 1.875 mV in the sweep with the vforce path selected, and the buffer overshot by 23.9 mV against 20 mV. The same benches meet both rows at ss_cold with wcs passives in CI. Not fixed yet, and the cause of the idle-pin error is not known: no waveform or operating point of that run was read. Both stand in signoff/pending.
 
 Measurement
 -----------

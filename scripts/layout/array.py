@@ -6,7 +6,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
-from drawing import LABEL_TEXT, M1, M2, M3, V1, V2, rect  # noqa: E402
+from drawing import LABEL_TEXT, M1, M2, M3, V1, V2, rect, write_cell  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 GDS = ROOT / "build/gds"
@@ -162,10 +162,8 @@ def main():
         array.add(gdstk.Label(net, (lx, ly), layer=layer, texttype=LABEL_TEXT))
     array.add(gdstk.rectangle((0, 0), (x, height), layer=189, datatype=4))
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(array, *array.dependencies(True))
     target = GDS / f"{CELL}.gds"
-    library.write_gds(str(target))
+    write_cell(array, target)
     print(f"{CELL}: {x:.2f} x {height:.2f} um, {len(order)} cells, {len(labels)} labelled ports, "
           f"written to {target.relative_to(ROOT)}")
 

@@ -58,6 +58,14 @@ def boxes(cell, layer):
     return sorted(found)
 
 
+def write_cell(cell, path):
+    """Writes a cell and everything under it into its own GDS file."""
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    path.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(path))
+
+
 class Group:
     """Shapes, cell references and routing terminals of one placed unit, in its own frame."""
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from drawing import LABEL_TEXT, M1, M2, M3, V1, V2, rect  # noqa: E402
+from drawing import LABEL_TEXT, M1, M2, M3, V1, V2, rect, write_cell  # noqa: E402
 import slice_p  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -197,10 +197,8 @@ def main():
     GDS.mkdir(parents=True, exist_ok=True)
     for ladder, height in ladders:
         cell = ladder.draw(cells, height)
-        library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell, *cell.dependencies(True))
         target = GDS / f"{ladder.name}.gds"
-        library.write_gds(str(target))
+        write_cell(cell, target)
         print(f"{ladder.name}: {ladder.width:.2f} x {height:.2f} um, {len(ladder.units)} units "
               f"in {ladder.rows} row(s), written to {target.relative_to(ROOT)}")
 

@@ -7,7 +7,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 from drawing import (GAP, LABEL_TEXT, M1, M3, M5, NWELL, TM1, TV1, V1, VIA, Group,  # noqa: E402
-                     Router, boxes, rect, square, via_column)
+                     Router, boxes, rect, square, via_column, write_cell)
 from slice_p import device_rows, kit_inverter, make_pcells, pcell_name  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -326,10 +326,7 @@ def main():
     for net, (layer, x, y_label) in router.port_places(width, PORTS).items():
         top.add(gdstk.Label(net, (x, y_label), layer=layer, texttype=LABEL_TEXT))
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
+    write_cell(top, OUT)
     print(f"{CELL}: {width:.2f} x {height:.2f} um, stack to {top_edge:.2f} um, "
           f"written to {OUT.relative_to(ROOT)}")
 

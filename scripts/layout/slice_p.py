@@ -9,7 +9,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
-from drawing import LABEL_TEXT, Group, Router  # noqa: E402
+from drawing import LABEL_TEXT, Group, Router, write_cell  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build/layout/slice_p"
@@ -203,10 +203,7 @@ def main():
     for net, (layer, x, y_label) in router.port_places(width, PORTS).items():
         top.add(gdstk.Label(net, (x, y_label), layer=layer, texttype=LABEL_TEXT))
 
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(top, *top.dependencies(True))
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(str(OUT))
+    write_cell(top, OUT)
     print(f"{CELL}: {width:.2f} x {height:.2f} um, written to {OUT.relative_to(ROOT)}")
 
 

@@ -47,18 +47,18 @@ Every figure in this table comes from the CI run of commit fc15e24 (`.ci/run` on
 
 That CI run ended SIGNOFF FAIL on the three ramp rows alone. Both mismatch draws gave equal counts at tt, and signoff refuses equal samples of a row with samples, because nothing then shows that mismatch acts. The ramp deck now prints the macro's mean supply current over the counted samples beside the counts (checked on a 40 ns cut of the deck with two draws at tt, which read 2082 and 2199 uA). The whole CI has not been run again since that change.
 
-The extracted P slice decides in 1.573 ns at ss_cold, 27 ps inside its limit. Its weak latch tail switch, which holds its offset at ff_hot, costs that speed, and the extracted wiring adds 0.6 ns to the schematic's 0.955 ns.
+The extracted P slice decides in 1.578 ns at ss_cold, 22 ps inside its limit. Its weak latch tail switch, which holds its offset at ff_hot, costs that speed, and the extracted wiring adds 0.6 ns to the schematic's 0.955 ns.
 
 At the four crossings of the ranges (runs/crossings.md, decision, inmux and refbuf benches), ss_cold with bcs passives misses two own rows: the idle-pin error of the mux reads 230 mV and the buffer overshoots by 23.9 mV. Both are open in signoff/pending.
 
 The input capacitance of vin_int with the whole array reads 1.14 and 1.08 pF at 0.30 and 0.80 V at tt, 1.08 and 1.04 pF at ss_cold and 1.26 and 1.22 pF at ff_hot (inmux bench). The main open row of the converter is the kick on vin_int, and the N preamplifier near full scale causes most of it at ff_hot. The ramp's CPU time and CI's time are in runs/cpu.
 
-The drawn slices, from the same CI run (`signoff run signoff/slice_p.toml` and `signoff/slice_n.toml`, extracted with Magic, capacitance only):
+The drawn slices (extracted with Magic, capacitance only). DRC and LVS come from the same CI run. The decision times come from a later `signoff run` of signoff/slice_p.toml and signoff/slice_n.toml on the final tree, whose decision decks feed the input through the 1 kOhm source with the other slices' gate load and the taps through 1 kOhm:
 
 | Cell | Size | DRC | LVS | decision time tt, ss_cold, ff_hot (extracted) |
 |---|---|---|---|---|
-| bagra_slice_p | 39.6 x 126 um | clean | match | 1.046, 1.573, 0.774 ns |
-| bagra_slice_n | 39.6 x 126 um | clean | match | 0.427, 0.707, 0.304 ns |
+| bagra_slice_p | 39.6 x 126 um | clean | match | 1.046, 1.578, 0.774 ns |
+| bagra_slice_n | 39.6 x 126 um | clean | match | 0.430, 0.716, 0.307 ns |
 | bagra_ladder_tail, bagra_ladder_top | 79.2 x 87.6 um, 66 x 15.6 um | clean | match | |
 | bagra_slice_array | 1452 x 126 um | clean | match (1672 devices) | |
 
