@@ -53,7 +53,7 @@ At the four crossings of the ranges (runs/crossings.md, decision, inmux and refb
 
 The input capacitance of vin_int with the whole array reads 1.14 and 1.08 pF at 0.30 and 0.80 V at tt, 1.08 and 1.04 pF at ss_cold and 1.26 and 1.22 pF at ff_hot (inmux bench). The main open row of the converter is the kick on vin_int, and the N preamplifier near full scale causes most of it at ff_hot. The ramp's CPU time and CI's time are in runs/cpu.
 
-The drawn slices (extracted with Magic, capacitance only). DRC and LVS come from the same CI run. The decision times come from a later `signoff run` of signoff/slice_p.toml and signoff/slice_n.toml on the final tree, whose decision decks feed the input through the 1 kOhm source with the other slices' gate load and the taps through 1 kOhm:
+The drawn slices (extracted with Magic, capacitance only). DRC and LVS come from the same CI run. The decision times come from `signoff run` of signoff/slice_p.toml and signoff/slice_n.toml on the tree of commit f477050 (both SIGNOFF PASS), whose decision decks feed the input through the 1 kOhm source with the other slices' gate load and the taps through 1 kOhm:
 
 | Cell | Size | DRC | LVS | decision time tt, ss_cold, ff_hot (extracted) |
 |---|---|---|---|---|
