@@ -12,7 +12,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_encoder.sv
 
-.PHONY: all build venv tables logic synth layout rules plots size-refbuf logic-bench test signoff sim crossings clean
+.PHONY: all build venv tables logic synth layout reduced rules plots size-refbuf logic-bench test signoff sim crossings clean
 
 all: build
 
@@ -67,6 +67,14 @@ build/gds/bagra_slice_array.gds: build/gds/bagra_slice_n.gds build/gds/bagra_lad
 
 build/gds/bagra_ladder_tail.gds: $(VENV)/ready scripts/layout/ladder.py scripts/layout/slice_p.py scripts/layout/pcells.py
 	$(PYTHON) scripts/layout/ladder.py
+
+# Reduced extraction of the slices for the converter's benches: Magic's netlist from signoff,
+# the schematic's devices with the drawn junctions, small couplings folded to ground
+reduced: build/reduced/bagra_slice_p.spice build/reduced/bagra_slice_n.spice
+
+build/reduced/%.spice: build/gds/%.gds circuits/%.spice scripts/layout/reduce.py scripts/layout/netlist.py
+	$(SIGNOFF) extract signoff/$(subst bagra_,,$*).toml $*
+	$(PYTHON) scripts/layout/reduce.py $* build/extracted/$*.spice $@
 
 rules: layout
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) scripts/layout/rules.py build/gds/$$cell.gds $$cell || exit 1; done

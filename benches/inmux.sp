@@ -6,8 +6,8 @@ bagra inmux bench: on-resistance over the input span, the idle pin's error and t
 * Figures:
 *   ron_max_ohm    largest small-signal resistance from either pin to out, 0.25 to 0.85 V
 *                  on the selected pin (both paths), the other pin parked at mid-span
-*   idle_error_mv  largest |out - selected source| in DC, with the selected source at 0.25
-*                  and 0.85 V and the idle source at 0 V and at vdd, both fed through 1 kOhm
+*   idle_error_mv  largest |out - selected source| in DC, with the selected source from 0.25
+*                  to 0.85 V and the idle source at 0 V and at vdd, both fed through 1 kOhm
 *                  (the n-well fault of the design review; at ff_hot its worst case)
 *   switch_ns      sel edge (sel at vdd/2) to out within 0.5 LSB of the newly selected pin,
 *                  0.30 V to 0.80 V, with the whole input load
@@ -26,7 +26,11 @@ vvf vforce_src 0 dc 0.80
 rvf vforce_src vforce 1k
 
 * sel: a real edge from a kit buffer (the logic's output stage), fed with a 100 ps ramp.
-vseld seld 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
+* The DC sections set the select level on vsel_level and leave the edge source at 0 V. A DC
+* point that fails to converge falls back to a transient operating point, which takes the
+* edge source's value at time zero, not its dc value, and would then select vin.
+vseld seld_edge 0 dc 0 pwl(0 0 10n 0 10.1n {vdd} 60n {vdd} 60.1n 0)
+vsel_level seld seld_edge dc 0
 xseldrv sel seld vdd vss sg13g2_buf_1
 
 xdut vin vforce sel out vdd vss bagra_inmux
@@ -51,6 +55,7 @@ itest out 0 dc 0
 
 .control
 set noaskquit
+set num_threads=1
 
 * 1. Real edge on sel: vin (0.30 V) to vforce (0.80 V) and back.
 tran 10p 110n
@@ -60,7 +65,7 @@ let switch_ns = (t_set - t_sel) * 1e9
 print switch_ns
 
 * 2. On-resistance, vin path (sel low): +-5 uA pulled from out at each input level.
-alter vseld dc = 0
+alter vsel_level dc = 0
 alter vvf dc = 0.55
 alter itest dc = 5e-6
 dc vvin 0.25 0.85 0.01
@@ -72,7 +77,7 @@ let ra_max = vecmax(ra)
 print ra_max
 
 * 3. On-resistance, vforce path (sel high).
-alter vseld dc = $&vddc
+alter vsel_level dc = $&vddc
 alter vvin dc = 0.55
 alter itest dc = 5e-6
 dc vvf 0.25 0.85 0.01
@@ -85,23 +90,25 @@ print rb_max
 let ron_max_ohm = max(dc2.ra_max, rb_max)
 print ron_max_ohm
 
-* 4. Idle pin error, vforce path selected: vforce at 0.25 and 0.85 V, vin at 0 V, then vdd.
+* 4. Idle pin error, vforce path selected: vforce from 0.25 to 0.85 V, vin at 0 V, then vdd.
+* 10 mV steps, so that each point starts from its neighbour's solution. A single 0.6 V step
+* does not converge at ss and -40 C with bcs passives.
 alter itest dc = 0
 alter vvin dc = 0
-dc vvf 0.25 0.85 0.6
+dc vvf 0.25 0.85 0.01
 let e0 = vecmax(abs(v(out) - v(vforce_src)))
 alter vvin dc = $&vddc
-dc vvf 0.25 0.85 0.6
+dc vvf 0.25 0.85 0.01
 let eb_max = max(dc5.e0, vecmax(abs(v(out) - v(vforce_src)))) * 1e3
 print eb_max
 
-* 5. Idle pin error, vin path selected: vin at 0.25 and 0.85 V, vforce at 0 V, then vdd.
-alter vseld dc = 0
+* 5. Idle pin error, vin path selected: vin from 0.25 to 0.85 V, vforce at 0 V, then vdd.
+alter vsel_level dc = 0
 alter vvf dc = 0
-dc vvin 0.25 0.85 0.6
+dc vvin 0.25 0.85 0.01
 let e0 = vecmax(abs(v(out) - v(vin_src)))
 alter vvf dc = $&vddc
-dc vvin 0.25 0.85 0.6
+dc vvin 0.25 0.85 0.01
 let ea_max = max(dc7.e0, vecmax(abs(v(out) - v(vin_src)))) * 1e3
 print ea_max
 let idle_error_mv = max(ea_max, dc6.eb_max)

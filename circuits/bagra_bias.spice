@@ -13,10 +13,10 @@ xmi2n enx enb vss vss sg13_lv_nmos w=0.5u l=0.13u  $ as xmi1n
 * In power-down the pin is tied to vdd, so the bench current circulates and the supply sees none.
 xmpark ibias enx vdd vdd sg13_lv_pmos w=1u l=0.13u  $ 20 mV above vdd at 10 uA, tt
 xmsw nref enb ibias vdd sg13_lv_pmos w=4u l=0.13u  $ pin at 0.7 V or more passes 10 uA at ss_cold
-xckick ibias vss cap_cmim w=5u l=5u  $ 38 fF parked at vdd, lands nref near its level at enable
+xckick ibias vss cap_cmim w=7.5u l=7.5u  $ 85 fF parked at vdd, lands nref near its level at enable
 
-* Reference diode. It carries only our own mirror inputs, about 0.15 pF, so it comes up
-* within 3 ns. Every line below is a scaled copy with its own diode at the same current
+* Reference diode. It carries only our own mirror inputs, about 0.3 pF, so it comes up
+* within 9 ns. Every line below is a scaled copy with its own diode at the same current
 * density, so each sits at the level the slices are sized to but drives its load with
 * several times the bench current.
 xmra nref nref nr vss sg13_lv_nmos w=4u l=0.5u  $ upper device 4 times the lower, copy within 3% from 0.4 to 0.85 V
@@ -68,9 +68,12 @@ xmnpark ncharge enx vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ parks the capacitor a
 xmnshare ncharge enx ntail vss sg13_lv_nmos w=2u l=0.13u  $ shares it onto ntail within a ns
 xcn ncharge vss cap_cmim w={ntail_cap_side} l={ntail_cap_side}  $ 0.11 pF, lands ntail short of its level at ff_hot
 
-* P kind tail line, a diode of six slice tail devices on six nbias copies
-xmua ptail nbias uq vss sg13_lv_nmos w=24u l=0.5u ng=6  $ six reference copies, 60 uA
-xmub uq nbias vss vss sg13_lv_nmos w=6u l=0.5u ng=6  $ lower devices of the copies
+* P kind tail line, a diode of six slice tail devices on six reference copies
+* The copies hang on nref, not on nbias. The buffer's sink returns about 80 fC of gate
+* charge to nbias as vrefp leaves ground, which lifts nbias by 9 mV at ss_cold for some
+* 20 ns and would pull ptail off its level by 1.3% of its gate-source voltage.
+xmua ptail nref uq vss sg13_lv_nmos w=24u l=0.5u ng=6  $ six reference copies, 60 uA
+xmub uq nref vss vss sg13_lv_nmos w=6u l=0.5u ng=6  $ lower devices of the copies
 xmud1 ptail ptail vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2  $ the P slice's tail device, 10 uA
 xmud2 ptail ptail vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2  $ as xmud1
 xmud3 ptail ptail vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2  $ as xmud1

@@ -1,9 +1,10 @@
 * bagra_refbuf: two-stage Miller OTA, unity feedback onto vrefp
 
 * The sizes are the parameter defaults below, the best candidate of the particle swarm in
-* runs/size_refbuf/record.txt (scripts/size_refbuf.py overrides them per candidate).
+* runs/size_refbuf/record.txt (scripts/size_refbuf.py overrides them per candidate), except
+* cc, which was raised from the swarm's 1.51 pF to 1.9 pF (runs/refbuf/startup.md).
 .subckt bagra_refbuf vref vrefp en nbias vdd vss
-+ win=10.94u lin=5.33u wld=32.47u lld=0.76u wout=271.08u lout=0.22u ntail=4 nsink=16.75 cc=1.51p
++ win=10.94u lin=5.33u wld=32.47u lld=0.76u wout=271.08u lout=0.22u ntail=4 nsink=16.75 cc=1.9p
 
 * finger counts and Miller capacitor side
 .param fin={max(1, floor(win/5u + 0.5))}
@@ -46,7 +47,7 @@ xmsb sn nbias ss vss sg13_lv_nmos w={nsink*1u} l=0.5u ng={max(1, floor(nsink/4))
 xmss ss enx vss vss sg13_lv_nmos w=10u l=0.13u ng=2 $ power-down switch
 
 * Miller capacitor
-xcc x vrefp cap_cmim w={ccside} l={ccside} $ swarm, cc
+xcc x vrefp cap_cmim w={ccside} l={ccside} $ large beside the gate of xm5, whose capacitance does not follow the MIM corner
 
 * decoupling, 10 pF fixed
 xcd1 vrefp vss cap_cmim w=40.78u l=40.78u $ four 2.5 pF squares

@@ -116,7 +116,7 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T4
      - The input node was kicked by 16.8 mV at tt and 33.5 mV at ff_hot inside the decision window. It carries the sum of every slice's kick while each tap carries only its own, so the difference lands on the thresholds and changes with the input level.
      - blocks the specification
-     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node, because its outputs follow the latch (32 to 36 mV in commit 54d477c). Cascodes between the pairs and their loads now hold the pairs' drains still, which brings one slice's kick on 2.5 pF to 0.02 to 0.64 mV (runs/slices/preamp_p.md and preamp_n.md). The sum over a kind still misses the row (signoff/pending).
+     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node, because its outputs follow the latch (32 to 36 mV in commit 54d477c). Cascodes between the pairs and their loads hold the pairs' drains still, which brought one slice's kick on 2.5 pF to 0.02 to 0.64 mV (runs/slices/preamp_p.md and preamp_n.md), but the sum over a kind still read 11.8 mV at ff_hot. Where vin is far from a slice's tap, one side carries the whole tail and its cascode falls into triode. Each N output now has a follower from vdd with its gate on the cascode line and a gate capacitor, and each P output a clamp to vss, which keep the cascodes in saturation. The converter read 3.16 mV at ff_hot on the schematic (runs/slices/kick_clamp.md).
      - convert.vin_kick_mv (row vin_kick); kick bench at every corner (row kick_errors)
    * - T5
      - The reference overshoots at wake-up, to 1.17 V at ff_hot and 0.97 V at tt against 0.85 V, because the output device's gate was parked at ground and drove 10 pF at full strength until the loop caught it. The codes at mid-code 29 ran 30 22 19 before they settled.
@@ -136,7 +136,7 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T8
      - A StrongARM with its input pair on the input node still kicks it, because each conducting pair swings from cut-off to full triode every cycle, about 0.9 pC a cycle at tap 30 with the pair sizes that the offset needs.
      - blocks the specification
-     - Every slice is a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, and their cascodes keep the latch off their drains (see T4).
+     - Every slice is a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, and their cascodes, held in saturation by the output clamps, keep the latch off their drains (see T4).
      - kick bench and convert.vin_kick_mv at every corner; runs/slices/preamp/README.md
    * - T9
      - The gate area that the offset needs does not fit a 1.5 pF input. The preamplifier gates come to about 1.9 pF, and 2.2 pF with the mux and wire, a time constant near 5 ns with 1 kOhm and the mux.
@@ -146,10 +146,10 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T10
      - The P kind at tap 15 misses 1.6 ns at ss_cold with a tailed StrongARM pair of 10/0.3 um, 2.2 to 2.9 ns when the first cut's times are scaled.
      - blocks the specification
-     - The latch decides on the preamplified difference, and the P preamplifier's pair is sized at ss_cold with its well bias. The P slice decides tap 15 in 0.95 ns at ss_cold on the schematic, and signoff/slice_p.toml holds its extraction to the same row.
+     - The latch decides on the preamplified difference, and the P preamplifier's pair is sized at ss_cold with its well bias. The P slice decides tap 15 in 0.95 ns at ss_cold on the schematic. Drawn, it reads 1.58 ns on Magic's netlist in signoff/slice_p.toml and 1.55 ns on the reduced extraction in the converter's decision bench, because the weak latch tail switch that holds the offset at ff_hot costs speed.
      - decision bench at ss_cold, tap 15 and full scale (row decision_time_p); runs/slices/preamp_p.md
    * - T11
      - One bias line cannot be quiet and quick, and the controller could settle on code 0. Sixteen tails on nbias bring it up in about 40 ns at ss_cold, and until the tails conduct every q stays at its power-down 0.
      - blocks the specification (test mode)
-     - Separate bias lines for each kind's tails, each a scaled diode at the slices' current density with its own precharge capacitor, on a reference diode that carries only the mirror inputs. The bias block alone settles in 14 to 15.5 ns at every corner, but in the refbuf testbench ptail follows the taps as vrefp rises and comes within 1% only after 40 ns at tt (signoff/pending). The controller's settle window holds no 0 and no 31.
-     - runs/bias/tail_settle.md (nine attempts); refbuf.tail_settle_ns (printed, no row yet); the controller's case is in the logic bench with the controller (signoff/pending)
+     - Separate bias lines for each kind's tails, each a scaled diode at the slices' current density with its own precharge capacitor, on a reference diode that carries only the mirror inputs. The bias block alone settles in 14 to 15.5 ns at every corner. In the refbuf testbench ptail came within 1% only after 40 to 45 ns, because the buffer's sink returns about 80 fC of gate charge to nbias as vrefp leaves ground, and ptail's copies hung on nbias. They now hang on the reference diode, and the testbench reads 15, 15 and 10 ns at tt, ss_cold and ff_hot (runs/bias/tail_settle.md). The controller's settle window holds no 0 and no 31.
+     - runs/bias/tail_settle.md; refbuf.tail_settle_ns (printed at every corner, no row); the controller's case is in the logic bench with the controller (signoff/pending)

@@ -75,14 +75,26 @@ Offset of the cascoded P slice at ff_hot
 Tail lines that followed a slow nbias
    The tail lines took 60 to 65 ns to settle at ss_cold, because nbias was the bench current's own diode and 10 uA had to charge every mirror gate on it. The bench current now runs into a reference diode that carries only the mirror inputs, and each line is a scaled diode at the slices' current density with its own precharge capacitor, which settles within 15.5 ns at every corner (runs/bias/tail_settle.md).
 
+Slices far from their taps kicked the input node
+   With the cascoded preamplifiers the converter still read vin_kick 11.8 mV at ff_hot, as a dip 0.3 to 0.8 ns after each clock edge. Where vin is far above an N slice's tap (or far below a P slice's), that side carries the whole tail, its output falls until the cascode is in triode, and the latch's clock-edge swing reaches the pair's drain. Clamps between the two outputs did little, because the tail fixes the sum of the load currents. Each N output now has a follower from vdd with its gate on the cascode line and an 8/1 um gate capacitor, and each P output a 3/0.3 um PMOS to vss with its well on its own source. The converter reads 3.16 mV at ff_hot (runs/slices/kick_clamp.md).
+
+ptail pulled by the buffer's start
+   In the refbuf testbench ptail came within 1% of its level only 40 to 45 ns after enable, although the bias block alone settles in 15 ns. The buffer's sink leaves triode as vrefp leaves ground and returns about 80 fC of gate charge to nbias, which lifted nbias by 9 mV for some 20 ns, and ptail's copies hung on nbias. They now hang on the reference diode nref, whose pin capacitor grew from 38 to 85 fF to keep it quick. The testbench reads 15, 15 and 10 ns at tt, ss_cold and ff_hot (runs/bias/tail_settle.md).
+
 Layout
 ------
 
 Extracted thresholds moved by unequal wiring
    The first routing of the P slice passed DRC and LVS but moved its extracted threshold by 22 mV at tt and 14 mV at ss_cold (runs of signoff/slice_p.toml while drawing, whose folders were not kept), and at ff_hot the bench found no threshold within 30 mV. The operating point was still balanced. A few femtofarads of unequal wiring on pa and pb, dp and dm, yp and ym, and sp and sm set it, which removing the wiring capacitance group by group showed. Both slices are now drawn mirror-symmetric about their centre line, and each pair's nets share a track height. The N slice's first routing moved its threshold by 2.6 to 8.5 mV for the same reason, because the vdd strap split the ya and yb tracks.
 
-Two rows missed at ss_cold with bcs passives
-   At the crossing of ss, 1.08 V and -40 C with the low-resistance, low-capacitance passives (runs/crossings.md, schematic), the mux's idle-pin error read 230 mV against 1.875 mV in the sweep with the vforce path selected, and the buffer overshot by 23.9 mV against 20 mV. The same benches meet both rows at ss_cold with wcs passives in CI. Not fixed yet, and the cause of the idle-pin error is not known: no waveform or operating point of that run was read. Both stand in signoff/pending.
+Reduced extraction counted the gate-edge capacitance twice
+   The first reduced netlist of the slices (schematic devices, Magic's junctions and wiring capacitors) made the P slice decide in 1.715 ns at ss_cold in the decision bench, against 1.576 ns on Magic's own netlist. Every capacitor and junction area matched Magic's. The kit's transistor models add an estimate of the gate-edge capacitance unless pre_layout=0 is given, and Magic's netlist gives it. The reduction now writes pre_layout=0 on every transistor and reads 1.547 ns (runs/cpu/extracted.md).
+
+A DC sweep fell back to the wrong select level
+   At ss, 1.08 V and -40 C with bcs passives (runs/crossings.md), the inmux bench's idle-pin error read 230 mV. The sweep with vforce selected and vin idle at vdd stepped 0.6 V at once and did not converge, so ngspice fell back to a transient operating point, which takes each source at time zero. The select source was a PWL whose dc value had been altered to vdd but whose value at time zero was 0 V, so that point was solved with vin selected. The bench now sets the select level on a DC source in series with the edge source and sweeps both idle-pin cases in 10 mV steps. It reads 0.000076 mV at that crossing.
+
+Buffer overshoot at the low capacitor corner
+   At the same crossing the buffer overshot by 23.9 mV against 20 mV. The bcs corner takes 10% off every MIM capacitor, the Miller capacitor included, but not the output device's gate capacitance on x, so the unity-gain frequency rose more than the output pole and the loop rang as the slew ended. The Miller capacitor is now 1.9 pF instead of the sizing run's 1.51 pF, which reads 8.8 mV there and costs 27 ns of start-up at ss, 1.08 V and 125 C (118 ns against 150 ns) (runs/refbuf/startup.md).
 
 Measurement
 -----------

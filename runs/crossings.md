@@ -1,13 +1,11 @@
 # Crossings of the ranges
 
-The shortest bench of each block was run once, outside CI, at four crossings of the
-specification's ranges, with `signoff sim scripts/crossings.toml BENCH --corner CORNERS`
-(`make crossings` runs the decision, inmux and refbuf benches there). The figures below
-come from the circuits of commit 20e8224 (cascoded preamplified slices, the present bias block
-and the slew-limited reference buffer), run with `signoff sim scripts/crossings.toml decision
-inmux refbuf --corner ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 8`. Every figure comes from
-the schematic. The first-cut slices' figures at the same crossings (commit 862cb39) are in the
-git history of this file, and the first preamplified cut's in runs/slices/preamp/crossings.md.
+The shortest bench of each block was run outside CI at four crossings of the specification's
+ranges, with `signoff sim scripts/crossings.toml BENCH --corner CORNERS` (`make crossings`
+runs the decision, inmux and refbuf benches there). Every figure comes from the schematic,
+and each names its run from the table of runs below. The first-cut slices' figures at the
+same crossings (commit 862cb39) are in the git history of this file, and the first
+preamplified cut's in runs/slices/preamp/crossings.md.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -16,10 +14,22 @@ git history of this file, and the first preamplified cut's in runs/slices/preamp
 | ss_cold_bcs | ss | 1.08 V | -40 C | bcs |
 | ff_hot_wcs | ff | 1.32 V | 125 C | wcs |
 
+| Run | Command | Circuits and testbenches |
+|---|---|---|
+| 1 | `signoff sim scripts/crossings.toml decision inmux refbuf --corner ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 8` | commit 20e8224 (cascoded preamplified slices, the present bias block, buffer with Cc 1.51 pF) |
+| 2 | `signoff sim scripts/crossings.toml inmux --corner ss_cold_bcs -j 1` | as run 1, with the inmux testbench's select level and sweep steps of the Misses section |
+| 3 | `signoff sim scripts/crossings.toml refbuf --corner ss_cold_bcs -j 1` | as run 1, with the buffer's Cc at 1.9 pF |
+| 4 | `signoff sim CONFIG refbuf --corner ss_hot_low --schematic -j 1` | as run 3 |
+| 5 | `signoff sim CONFIG refbuf --corner ff_hot_low --schematic -j 1` | as run 3 |
+
+CONFIG is a scratch configuration that includes scripts/crossings.toml and takes bagra_bias,
+bagra_slice_p and bagra_slice_n from commit eda1c2c, which holds the same three cells as
+20e8224. Runs 2 and 3 read the same files from the working tree.
+
 ## Comparator slices (decision bench)
 
 Taps 15 (P), 16 and 17 (N) at 4.7 mV either side of each slice's threshold, and the
-full-scale steps. Limit 1.6 ns.
+full-scale steps. Limit 1.6 ns. All from run 1.
 
 | Crossing | tdec_p_ns | tdec_n_ns |
 |---|---|---|
@@ -30,35 +40,52 @@ full-scale steps. Limit 1.6 ns.
 
 ## Input mux (inmux bench, slice array as load)
 
-| Crossing | ron_max_ohm | idle_error_mv | cin at 0.30 V | cin at 0.80 V |
-|---|---|---|---|---|
-| ss_hot_low | 301 | 0.011 | 1.21 pF | 1.38 pF |
-| ff_hot_low | 112 | 0.305 | 1.27 pF | 1.59 pF |
-| ss_cold_bcs | 1251 | 230 | 1.05 pF | 1.00 pF |
-| ff_hot_wcs | 72 | 0.360 | 1.35 pF | 1.36 pF |
+| Crossing | Run | ron_max_ohm | idle_error_mv | cin at 0.30 V | cin at 0.80 V |
+|---|---|---|---|---|---|
+| ss_hot_low | 1 | 301 | 0.011 | 1.21 pF | 1.38 pF |
+| ff_hot_low | 1 | 112 | 0.305 | 1.27 pF | 1.59 pF |
+| ss_cold_bcs | 2 | 1251 | 0.00008 | 1.05 pF | 1.00 pF |
+| ff_hot_wcs | 1 | 72 | 0.360 | 1.35 pF | 1.36 pF |
 
 ## Reference buffer (refbuf bench, bias block and clocking array)
 
-| Crossing | pm_deg | startup_ns | overshoot_mv | tail_settle_ns (printed) |
-|---|---|---|---|---|
-| ss_hot_low | 69.6 | 91.5 | 3.9 | 50 |
-| ff_hot_low | 67.7 | 67.1 | 7.2 | 40 |
-| ss_cold_bcs | 63.6 | 82.0 | 23.9 | 40 |
-| ff_hot_wcs | 67.8 | 73.2 | 4.9 | 40 |
+| Crossing | Run | pm_deg | startup_ns | overshoot_mv | tail_settle_ns (printed) |
+|---|---|---|---|---|---|
+| ss_hot_low | 4 | 73.2 | 118.3 | 0.15 | 55 |
+| ff_hot_low | 5 | 71.7 | 86.5 | 0.46 | 45 |
+| ss_cold_bcs | 3 | 68.0 | 79.7 | 8.8 | 45 |
+| ff_hot_wcs | 1 | 67.8 | 73.2 | 4.9 | 40 |
+
+The figures of run 1 at ff_hot_wcs are those of the buffer with Cc at 1.51 pF. The buffer
+with 1.9 pF was not run at that crossing. At ss_hot_low the larger Cc slows the start-up
+from 91.5 ns (run 1) to 118.3 ns, the slowest start-up of any corner or crossing run so far
+and 32 ns inside the limit. Runs 4 and 5 print 0.15 and 0.46 mV of
+overshoot, which signoff leaves unjudged as implausibly small for a figure in mV.
 
 ## Misses
 
-Two rows fail at ss_cold_bcs (ss, 1.08 V, -40 C with the low-resistance, low-capacitance
-passives), and both are on the open list:
+Run 1 missed two rows at ss_cold_bcs. Neither came from the slices or the bias block.
 
-- mux_idle_error reads 230 mV against 1.875 mV. The error comes from the sweep with the
-  vforce path selected and vin idle (eb_max), while the vin path reads 0.00008 mV. The same
-  bench reads 0.00008 mV at ss_cold with wcs passives in CI, and the first-cut slices read
-  0.0003 mV at this crossing, so the cause lies with the present slices or bias block in
-  that DC sweep. It has not been looked into, and no waveform or operating point of the
-  run was read.
-- buffer_overshoot reads 23.9 mV against 20 mV. At ss_cold with wcs passives it reads
-  15.6 mV.
+mux_idle_error read 230 mV against 1.875 mV, and the fault was in the testbench. In the
+sweep with the vforce path selected and vin idle at vdd, the step from 0.25 to 0.85 V did
+not converge (Newton, gmin stepping and source stepping all failed), so ngspice fell back to
+a transient operating point. That takes every source at its value at time zero. The select
+source was the PWL edge of the switching test, whose dc value the deck had set to vdd but
+whose time-zero value is 0 V. The point was therefore solved with the vin path on, and out
+sat at vin's 1.08 V, which is 230 mV above 0.85 V. Printed at that point, the select
+buffer's output is low. Swept in 10 mV steps, the same case converges at every point and
+reads 0.00008 mV. The testbench now sets the select level on a DC source of its own in
+series with the edge, and sweeps both idle-pin cases in 10 mV steps, so that each point
+starts from its neighbour's solution. Run 2 has no fallback in its log. With this testbench,
+`signoff sim CONFIG inmux --corner tt,ss_cold,ff_hot --schematic -j 1` reads idle_error_mv
+0.0015 at tt, 0.00008 at ss_cold and 0.360 at ff_hot, as the CI run of commit fc15e24 read
+them with the old testbench, and no point falls back to a transient operating point.
 
-Every other row of the three blocks holds at every crossing. The ladder, whose ratios hold
-at every resistor corner by construction, has no bench of its own.
+buffer_overshoot read 23.9 mV against 20 mV. The bcs corner takes 10% off the Miller
+capacitor but not the gate capacitance of the output device, so the phase margin falls and
+the loop rings at the end of the slew. Cc is now 1.9 pF, and run 3 reads 8.8 mV. Cause,
+scratch runs and the signing corners are in runs/refbuf/startup.md.
+
+With these runs every row of the three blocks holds at every crossing, the buffer's at
+ff_hot_wcs with the old Cc. The ladder, whose ratios hold at every resistor
+corner by construction, has no bench of its own.

@@ -151,3 +151,115 @@ The slices' deck at tt (attempt 8s was stopped for attempt 9), mismatch draws
 (nbias now passes two mirrors, so its level carries their mismatch, where before it was the
 bench current's own diode), the refbuf testbench at ss_cold and ff_hot, and the converter
 benches (convert, kick, ramp) with this block.
+
+## Tail lines in the buffer testbench
+
+In the refbuf testbench the tail lines came within 1% only 40, 45 and 35 ns after enable at
+tt, ss_cold and ff_hot (CI run of commit fc15e24, ptail the later line), although the block
+alone settled them in 15.5 ns. The cause is nbias, not the slices. The buffer's output sink
+(a 67 um self-cascode copy on nbias) sits in triode while the slew-limited start holds vrefp
+near ground. As vrefp leaves ground, about 30 ns after enable at ss_cold, the sink enters
+saturation and gives back part of its channel charge through its gate, and more follows
+through its gate-drain overlap while vrefp climbs. That lifts nbias by 8 to 9 mV (1.5%) for
+some 20 ns, and ptail, whose six copies hung on nbias, moved with it by 1.3% of its
+gate-source voltage. ntail hangs on pbias and did not move.
+
+The path given as the cause in signoff/pending, the P tails' common source rising with the
+taps and reaching ptail through the tail devices' gate-drain capacitance, is small. The
+device-load deck holds the tail devices' drains at fixed voltages, so it has no taps at all,
+and it still put ptail at 45 ns. With the buffer on a buffered copy of nbias
+(buffer_charge.sp) the same block settled ptail in 14.3 ns. Once ptail no longer followed
+nbias, the refbuf testbench showed the taps' share directly: ptail sat 0.12% of its
+gate-source voltage above its final mean while vrefp rose at ss_cold, and ntail moved by
+less than 0.05%.
+
+The ptail copies (xmua, xmub) therefore hang on nref. The copies of nref for pbias and vwell
+have drains that do not follow vrefp, so nothing kicks nref once it is up. This doubles the
+gate load on nref to about 0.3 pF. The pin capacitor xckick grows from a 5 to a 7.5 um side
+(38 to 85 fF) to land nref near its level, and nref is within 1% 8.5 ns after en at ss_cold
+(5.2 ns before). nbias keeps its bump, which now reaches only the buffer, whose start-up
+figure already includes it. The cut adds no device and no current branch.
+
+### Runs
+
+All figures come from the schematic unless a line says otherwise. The decks were run with
+`signoff sim build/work/bias2/CONFIG BENCH --corner CORNER -j 1 --out
+build/work/bias2/run/NAME` on the circuits of commit eda1c2c. Attempt 9 at ss_cold used
+cfg_base.toml and attempts 10 to 11s cfg_nref.toml and cfg_v_LABEL.toml, which take the
+other cells from circuits/. Attempt 9 at tt and ff_hot, 9b and 11b used cfg_head_base.toml
+and cfg_head.toml with `--schematic`, which pin every other cell of the testbench to copies
+of the committed circuits, because circuits/ and signoff/bagra.toml were being changed at
+the time. buffer_charge.sp is settle_devices.sp with the buffer's nbias pin on a
+voltage-controlled copy of nbias, and it prints the charge the buffer's gates draw at enable
+and return as vrefp rises.
+
+Settling times in ns after en, nbias / pbias / ntail / ptail (centred 5 ns means, as above):
+
+| Attempt | Change | Deck | ss_cold | tt | ff_hot |
+|---|---|---|---|---|---|
+| 9 | the block of commit fc15e24, with the slew-limited buffer | device loads | 45.0 / 12.8 / 13.0 / 45.1 | 40.0 / 10.9 / 11.8 / 40.5 | 36.1 / 8.6 / 10.6 / 36.7 |
+| 9b | the same, buffer on a copy of nbias | buffer charge | 13.4 / 12.7 / 13.0 / 14.3 | not run | not run |
+| 10 | ptail copies on nref | device loads | 47.6 / 17.2 / 17.3 / 11.9 | not run | not run |
+| 10a | 10 with xckick at a 7 um side | device loads | 46.0 / 15.3 / 15.4 / 10.5 | 40.3 / 12.8 / 13.6 / 8.2 | 35.6 / 9.1 / 11.2 / 5.7 |
+| 10b | xckick 8 um | device loads | 45.0 / 14.1 / 14.2 / 9.6 | not run | 34.2 / 10.6 / 12.2 / 10.5 |
+| 10c | xckick 9 um | device loads | 43.8 / 12.5 / 12.7 / 8.3 | not run | 32.8 / 14.8 / 16.6 / 13.1 |
+| 11 | xckick 7.5 um (final) | device loads | 45.5 / 14.7 / 14.8 / 10.1 | 39.7 / 11.8 / 12.6 / 4.7 | 34.9 / 5.6 / 7.8 / 8.5 |
+| 11b | the same, buffer on a copy of nbias | buffer charge | 15.2 / 14.7 / 14.8 / 10.1 | not run | not run |
+| 11s | the same, settle.sp with the slices | slices | 45.9 / 15.0 / 15.3 / 10.6 | not run | not run |
+
+The nbias column of the device-load and slices decks is the buffer's bump, which the tail
+lines no longer see. In attempts 10b and 10c nref landed past its level at ff_hot (0.463 V
+against 0.414 V with the 8 um capacitor) and came back at the pace of its own diode. The
+buffer's gates draw 170 fC from nbias at enable and return 81 fC as vrefp rises at ss_cold
+(attempt 9b, 171 and 82 fC in 11b).
+
+The refbuf testbench (`signoff sim build/work/bias2/CONFIG refbuf --corner CORNER -j 2 --out
+build/work/bias2/run/NAME`, `--schematic` with cfg_head.toml), with the slices' schematics
+and the committed buffer:
+
+| Block | Corner | pm_deg | startup_ns | overshoot_mv | tail_settle_ns (ntail, ptail) |
+|---|---|---|---|---|---|
+| attempt 9, CI run of commit fc15e24 | tt | 65.2 | 84.3 | 15.0 | 40 |
+| attempt 9, CI run of commit fc15e24 | ss_cold | 64.8 | 92.8 | 15.6 | 45 |
+| attempt 9, CI run of commit fc15e24 | ff_hot | 66.7 | 61.4 | 8.7 | 35 |
+| attempt 11 (rb_k75_ss_cold, cfg_v_k75.toml) | ss_cold | 64.83 | 93.43 | 15.63 | 15 (15, 10) |
+| attempt 11 (rb_head, cfg_head.toml) | tt | 65.20 | 84.05 | 15.03 | 15 (15, 5) |
+| attempt 11 (rb_head, cfg_head.toml) | ff_hot | 66.71 | 60.51 | 8.68 | 10 (10, 10) |
+
+At ss_cold ntail is now the later line. Its 5 ns window from 10 to 15 ns still lies outside
+1% (the line comes up from its precharge), and every window from 15 ns on lies within 0.5%.
+The buffer's rows hold at every corner, and its start-up moves by less than 1 ns. Two more
+runs took the buffer with a 1.9 pF Miller capacitor, not committed when they ran. With the
+slices from their reduced extraction (rb_final, cfg.toml) the figure read 15 and 10 ns at tt
+and ff_hot, and the same run at ss_cold stopped before simulating, because the reduced P
+slice no longer matched its schematic. With the slices' schematics, which by then had output
+clamps (rb_wts_ss_cold, cfg.toml with `--schematic`), it read 15 ns at ss_cold (ntail 15,
+ptail 10), with 68.99 deg, 94.44 ns and 4.54 mV for the buffer's rows.
+
+### Levels and current
+
+ptail now passes one mirror from nref instead of three, so its gate-source voltage returns
+to that of attempt 0. Final levels of the device-load deck, attempt 11 against attempt 9:
+
+| Line | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| vdd - ptail | 0.5868 / 0.5828 V (+0.68%) | 0.5269 / 0.5257 V (+0.24%) | 0.4347 / 0.4374 V (-0.61%) |
+
+The other lines did not move. The ptail branch follows the same shift, so the supply current
+of bias, buffer and ladder in that deck changes by +2.8, +0.8 and -1.5 uA at ss_cold, tt and
+ff_hot (659.3 to 662.1, 685.0 to 685.8, 712.8 to 711.3 uA), about 1 uW at tt. The power-down
+current is unchanged at every corner (0.09 nA, 3.6 nA and 0.88 uA), because the cut adds
+only a larger capacitor parked at vdd.
+
+### Not run
+
+The refbuf testbench at the crossings of runs/crossings.md, mismatch draws, the converter
+benches (convert, kick, ramp, powerdown) and the slice benches (decision, slice_offset) with
+this block. Both the converter and slice benches see the ptail level shift above, at most
+0.7% of its gate-source voltage.
+
+### Failure notes
+
+ptail late in the refbuf testbench: its copies hung on nbias, which the buffer's sink kicks
+by 9 mV as vrefp leaves ground. The copies now hang on nref, with a larger pin capacitor to
+keep nref quick.

@@ -113,3 +113,79 @@ rising vrefp kicks it less through the sink's gate-drain capacitance, and the ta
 stays closer to 40 uA at the end of the slew. The other corners are judged in CI by the own
 row buffer_overshoot. With the extracted slices the same testbench did not finish within
 30 minutes at tt (runs/cpu/extracted.md).
+
+## Miller capacitor at 1.9 pF
+
+At the crossing of ss, 1.08 V and -40 C with the bcs passives (ss_cold_bcs in
+runs/crossings.md) the buffer overshot by 23.9 mV, against 15.6 mV at ss_cold, which
+has the wcs passives. We ran the resistor and capacitor corners separately there, and the
+capacitors alone account for it (table below).
+
+The bcs corner takes 10% off every MIM capacitor, Cc and the decoupling included, but not
+the capacitance of the devices on x, which is mostly the gate of xm5. If every capacitance
+scaled, the wake-up would only run faster and overshoot by the same amount. Instead the
+unity-gain frequency rises with 1/Cc (15.2 to 18.2 MHz) while the output pole, held back
+by the fixed capacitance on x, rises less. The phase margin falls by 2 deg and the loop
+rings harder when the slew ends.
+
+Cc is now 1.9 pF. The larger Cc lowers the unity-gain frequency and makes the capacitance on
+x a smaller share of the node. The start-up stays slew-limited (x still parks at vdd). vrefp
+slews about a quarter slower, but without the overshoot it stays inside the 0.5 LSB band
+once it enters it, so at ss_cold and tt the start-up hardly changes.
+
+A 600 Ohm resistor in series with the old Cc also cut the overshoot, to 12.9 mV with a start-up
+of 78 ns. Its zero moves with the resistor corner and with the gm of xm5, so we kept the
+plain capacitor.
+
+### Scratch runs
+
+The netlist of the refbuf testbench, as `signoff sim` writes it for each corner, was run
+directly by ngspice with the clock input held low and the transient at a 0.2 ns step to
+180 ns. The settled value is the mean from 160 to 180 ns. For the buffer with 1.51 pF at
+ss_cold_bcs this deck read 82.0 ns and 23.9 mV, as the testbench did, so the clocking plays
+no part in the overshoot. The scratch netlists are not in the repository. Every figure is from the
+schematic.
+
+| cc | Process, supply, temperature | Passives | pm_deg | startup_ns | overshoot_mv |
+|---|---|---|---|---|---|
+| 1.51 pF | ss, 1.08 V, -40 C | wcs (ss_cold) | 64.8 | 92.8 | 15.6 |
+| 1.51 pF | ss, 1.08 V, -40 C | bcs (ss_cold_bcs) | 63.6 | 82.0 | 23.9 |
+| 1.51 pF | ss, 1.08 V, -40 C | bcs capacitors, wcs resistors | 62.8 | 82.4 | 25.4 |
+| 1.51 pF | ss, 1.08 V, -40 C | wcs capacitors, bcs resistors | 65.5 | 92.1 | 14.4 |
+| 1.51 pF and 600 Ohm | ss, 1.08 V, -40 C | bcs | 68.1 | 78.2 | 12.9 |
+| 1.8 pF | ss, 1.08 V, -40 C | bcs | 67.0 | 88.3 | 11.9 |
+| 1.9 pF | ss, 1.08 V, -40 C | bcs | 68.0 | 79.7 | 8.8 |
+| 1.9 pF | ss, 1.08 V, -40 C | wcs (ss_cold) | 69.0 | 93.8 | 4.6 |
+| 1.9 pF | tt | typical | 69.5 | 84.5 | 3.1 |
+| 2.1 pF | ss, 1.08 V, -40 C | bcs | 69.7 | 86.9 | 4.3 |
+| 2.1 pF | ss, 1.08 V, -40 C | wcs (ss_cold) | 70.6 | 103.3 | 1.8 |
+| 2.1 pF | tt | typical | 71.2 | 94.1 | 0.9 |
+| 2.1 pF | ff_hot | bcs | 72.4 | 90.0 | 0.02 |
+
+At 2.1 pF the slower slew costs 10 ns of start-up at ss_cold, which 1.9 pF does not.
+
+### Testbench runs
+
+The refbuf testbench with Cc at 1.9 pF, from the schematic, with
+`signoff sim signoff/bagra.toml refbuf --corner tt,ss_cold,ff_hot -j 1` and
+`signoff sim scripts/crossings.toml refbuf --corner ss_cold_bcs -j 1`. The figures at
+1.51 pF are those of the CI run of commit fc15e24 (tt, ss_cold and ff_hot) and of run 1 in
+runs/crossings.md (ss_cold_bcs).
+
+| Corner | Cc | pm_deg | startup_ns | overshoot_mv | vrefp_dip_mv | Supply on (uA) |
+|---|---|---|---|---|---|---|
+| tt | 1.51 pF | 65.20 | 84.3 | 15.0 | 0.041 | 634.5 |
+| tt | 1.9 pF | 69.49 | 84.5 | 3.1 | 0.042 | 634.5 |
+| ss_cold | 1.51 pF | 64.83 | 92.8 | 15.6 | 0.015 | 614.0 |
+| ss_cold | 1.9 pF | 68.99 | 93.8 | 4.5 | 0.016 | 614.0 |
+| ff_hot | 1.51 pF | 66.71 | 61.4 | 8.7 | 0.106 | 658.5 |
+| ff_hot | 1.9 pF | 70.84 | 79.8 | 0.7 | 0.106 | 658.5 |
+| ss_cold_bcs | 1.51 pF | 63.56 | 82.0 | 23.9 | 0.024 | 643.2 |
+| ss_cold_bcs | 1.9 pF | 68.02 | 79.7 | 8.8 | 0.024 | 643.2 |
+
+At ff_hot the start-up is 18 ns longer. Its overshoot (8.7 mV) already stayed inside the
+0.5 LSB band, so the slower slew counts there in full. The start-up grows most at the crossing of ss,
+1.08 V and 125 C (ss_hot_low in runs/crossings.md), where it is still well inside 150 ns. The tail lines' printed settling time moved by
+5 ns or less at tt, ff_hot and ss_cold_bcs and fell from 45 to 15 ns at ss_cold. Mismatch
+samples, the kick, ramp and convert testbenches and the extracted slices were not run with
+this buffer.
