@@ -34,17 +34,6 @@ XCG cg vdd cap_cmim w=24u l=24u  $ about 0.9 pF, holds cg against the outputs' s
 XC1 dvin cg cvin vss sg13_lv_nmos w=24u l=0.3u ng=6  $ 0.45 V gate-source at ss_cold, so the pair keeps its headroom at tap 31
 XC2 dtap cg ctap vss sg13_lv_nmos w=24u l=0.3u ng=6  $ as XC1
 
-* Output clamps. With vin far above the tap the vin side carries the whole tail, dvin falls
-* far enough to take the cascode out of saturation, and the latch's clock-edge spikes on dvin
-* reach vin through the pair. A follower from vdd with its gate on cg holds the low output
-* up, and because it shares the cascode's gate it stays off at balance.
-XKA vdd cg dvin vss sg13_lv_nmos w=32u l=0.3u ng=8  $ gain falls 5 to 12 % at ff_hot and not at ss_cold
-XKB vdd cg dtap vss sg13_lv_nmos w=32u l=0.3u ng=8  $ as XKA
-
-* output capacitors, so the latch's clock-edge charge moves dvin and dtap less
-XFA vss dtap vss vss sg13_lv_nmos w=8u l=1u ng=2  $ about 0.1 pF, more than halves the kick with vin at the tap
-XFB vss dvin vss vss sg13_lv_nmos w=8u l=1u ng=2  $ as XFA
-
 * preamplifier loads
 XRL1 vdd dvin vss rppd w=0.5u l=47u b=0  $ 24 kOhm, gain 4.7 at ff_hot with the cascode still in saturation there
 XRL2 vdd dtap vss rppd w=0.5u l=47u b=0  $ as XRL1

@@ -33,13 +33,6 @@ XK2 pb vss db db sg13_lv_pmos w=4u l=0.25u ng=2  $ as XK1, tap side
 XQ1 vss vss da vwell sg13_lv_pmos w=1u l=0.5u  $ takes 0.5 to 0.9 uA at balance, 10% of the gain
 XQ2 vss vss db vwell sg13_lv_pmos w=1u l=0.5u  $ as XQ1
 
-* Output clamps. Far below the tap the vin side carries the whole tail, pa rises until the
-* cascode leaves saturation, and the latch's clock-edge dip on pa reaches vin through the
-* pair. A PMOS to vss with its gate on vss holds the high output down. Each well sits on its
-* own source, because on vwell it would carry the dip to the pair's body.
-XQC vss vss pa pa sg13_lv_pmos w=3u l=0.3u ng=2  $ gain 2.7 to 2.9 at ff_hot (4.3 to 4.6 without), and the kick at 0.25 V falls to a third
-XQD vss vss pb pb sg13_lv_pmos w=3u l=0.3u ng=2  $ as XQC
-
 * Preamplifier loads, four bars a side. Separate bars average the 10 nm width error, which
 * dominates the mismatch of a 1 um wide bar.
 XLA1 pa la1 vss rppd w=1u l=32u b=0  $ 33 kOhm a side, 0.3 V at 10 uA, gain 4.8 to 7.9 over the corners

@@ -116,7 +116,7 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T4
      - The input node was kicked by 16.8 mV at tt and 33.5 mV at ff_hot inside the decision window. It carries the sum of every slice's kick while each tap carries only its own, so the difference lands on the thresholds and changes with the input level.
      - blocks the specification
-     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node, because its outputs follow the latch (32 to 36 mV in commit 54d477c). Cascodes between the pairs and their loads hold the pairs' drains still, which brought one slice's kick on 2.5 pF to 0.02 to 0.64 mV (runs/slices/preamp_p.md and preamp_n.md), but the sum over a kind still read 11.8 mV at ff_hot. Where vin is far from a slice's tap, one side carries the whole tail and its cascode falls into triode. Each N output now has a follower from vdd with its gate on the cascode line and a gate capacitor, and each P output a clamp to vss, which keep the cascodes in saturation. The converter read 3.16 mV at ff_hot on the schematic (runs/slices/kick_clamp.md).
+     - An own row holds the kick to a quarter of a code (4.7 mV) at every corner. The preamplifier alone did not isolate the input node, because its outputs follow the latch (32 to 36 mV in commit 54d477c). Cascodes between the pairs and their loads hold the pairs' drains still, which brought one slice's kick on 2.5 pF to 0.02 to 0.64 mV (runs/slices/preamp_p.md and preamp_n.md), but the sum over a kind still read 11.8 mV at ff_hot. Where vin is far from a slice's tap, one side carries the whole tail and its cascode falls into triode. A follower from vdd on each N output, with its gate on the cascode line, and a clamp to vss on each P output keep the cascodes in saturation, and met the row at every corner (1.61, 0.78 and 3.08 mV in the CI run of commit 66a7def), but each conversion cycle then cost about 30% more to simulate and CI ran past two hours. The clamps are out of the tree until they simulate as cheaply, and the row is open (runs/slices/kick_clamp.md, signoff/pending).
      - convert.vin_kick_mv (row vin_kick); kick bench at every corner (row kick_errors)
    * - T5
      - The reference overshoots at wake-up, to 1.17 V at ff_hot and 0.97 V at tt against 0.85 V, because the output device's gate was parked at ground and drove 10 pF at full strength until the loop caught it. The codes at mid-code 29 ran 30 22 19 before they settled.
@@ -136,7 +136,7 @@ The first whole converter, with every block as first-cut transistors and the enc
    * - T8
      - A StrongARM with its input pair on the input node still kicks it, because each conducting pair swings from cut-off to full triode every cycle, about 0.9 pC a cycle at tap 30 with the pair sizes that the offset needs.
      - blocks the specification
-     - Every slice is a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, and their cascodes, held in saturation by the output clamps, keep the latch off their drains (see T4).
+     - Every slice is a static preamplifier of its kind, then a StrongARM latch and the SR latch. Its input pairs no longer swing from cut-off to triode, and their cascodes keep the latch off their drains (see T4).
      - kick bench and convert.vin_kick_mv at every corner; runs/slices/preamp/README.md
    * - T9
      - The gate area that the offset needs does not fit a 1.5 pF input. The preamplifier gates come to about 1.9 pF, and 2.2 pF with the mux and wire, a time constant near 5 ns with 1 kOhm and the mux.

@@ -76,7 +76,7 @@ Tail lines that followed a slow nbias
    The tail lines took 60 to 65 ns to settle at ss_cold, because nbias was the bench current's own diode and 10 uA had to charge every mirror gate on it. The bench current now runs into a reference diode that carries only the mirror inputs, and each line is a scaled diode at the slices' current density with its own precharge capacitor, which settles within 15.5 ns at every corner (runs/bias/tail_settle.md).
 
 Slices far from their taps kicked the input node
-   With the cascoded preamplifiers the converter still read vin_kick 11.8 mV at ff_hot, as a dip 0.3 to 0.8 ns after each clock edge. Where vin is far above an N slice's tap (or far below a P slice's), that side carries the whole tail, its output falls until the cascode is in triode, and the latch's clock-edge swing reaches the pair's drain. Clamps between the two outputs did little, because the tail fixes the sum of the load currents. Each N output now has a follower from vdd with its gate on the cascode line and an 8/1 um gate capacitor, and each P output a 3/0.3 um PMOS to vss with its well on its own source. The converter reads 3.16 mV at ff_hot (runs/slices/kick_clamp.md).
+   With the cascoded preamplifiers the converter still read vin_kick 11.8 mV at ff_hot, as a dip 0.3 to 0.8 ns after each clock edge. Where vin is far above an N slice's tap (or far below a P slice's), that side carries the whole tail, its output falls until the cascode is in triode, and the latch's clock-edge swing reaches the pair's drain. Clamps between the two outputs did little, because the tail fixes the sum of the load currents. Each N output got a follower from vdd with its gate on the cascode line and an 8/1 um gate capacitor, and each P output a 3/0.3 um PMOS to vss with its well on its own source. That met the row at every corner (3.08 mV at ff_hot in the CI run of commit 66a7def), but the clamped slices made each conversion cycle about 30% dearer to simulate and CI ran past two hours, so they are out of the tree again until they simulate as cheaply (runs/slices/kick_clamp.md).
 
 ptail pulled by the buffer's start
    In the refbuf testbench ptail came within 1% of its level only 40 to 45 ns after enable, although the bias block alone settles in 15 ns. The buffer's sink leaves triode as vrefp leaves ground and returns about 80 fC of gate charge to nbias, which lifted nbias by 9 mV for some 20 ns, and ptail's copies hung on nbias. They now hang on the reference diode nref, whose pin capacitor grew from 38 to 85 fF to keep it quick. The testbench reads 15, 15 and 10 ns at tt, ss_cold and ff_hot (runs/bias/tail_settle.md).

@@ -41,9 +41,9 @@ ROWS = [
     ("precharge", ["ntap:vdd", "XP3", "XP1", "XM7", "XM8~", "XP2~", "XP4~", "ntap:vdd~"]),
     ("latch", ["ptap", "XDA", "XM3A", "XM3B", "XM5", "XS0*", "XM6~", "XM4B~", "XM4A~", "XDB~",
                "ptap~"]),
-    ("cascode", ["ptap", "XKB", "XC2", "XC1~", "XKA~", "ptap~"]),
+    ("cascode", ["ptap", "XC2", "XC1~", "ptap~"]),
     ("pair", ["ptap", "XD1", "XM1A", "XM2A", "XM2B~", "XM1B~", "XD2~", "ptap~"]),
-    ("tail", ["ptap", "XFA", "XT1", "XMG*", "XT2~", "XFB~", "ptap~"]),
+    ("tail", ["ptap", "XT1", "XMG*", "XT2~", "ptap~"]),
 ]
 PMOS_ROWS = ("hold_p", "precharge")
 

@@ -52,9 +52,8 @@ ROWS = [
               "XK2~", "ntap:db~"]),
     ("pair", ["ntap:vwell", "XQ1", "XD1", "XM1A", "XM2A", "XM2B~", "XM1B~", "XD2~", "XQ2~",
               "ntap:vwell~"]),
-    ("clamp", ["ntap:pa", "XQC", "|", "XQD~", "ntap:pb~"]),
 ]
-PMOS_ROWS = ("hold_p", "latch", "tail", "pair", "clamp")
+PMOS_ROWS = ("hold_p", "latch", "tail", "pair")
 
 # Straps run across the whole cell on Metal3, so abutted slices join them. Each sits in the
 # channel above the named row (the ladder's for vss), with its width in um.

@@ -15,7 +15,7 @@ bagra is a 5-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices o
 
 Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. Slice k compares the input with tap k (0.25 V + k LSB). The comparator is a static preamplifier of the slice's kind (PMOS pair for taps 1 to 15, NMOS for 16 to 31) on a tail current source from its own bias line, with a cascode on each side between the pair and its loads, followed by a StrongARM latch and the SR latch. The preamplifier's gain of 4 to 7 divides the latch's mismatch, and the cascodes keep the latch's kick off the pair's drains, so little of it reaches vin_int. The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias block, its tail lines and the buffer are off, vrefp is pulled to ground and every latch is held with q low. At enable each bias line gets a precharge capacitor parked at the other rail, and the buffer slews vrefp at its first stage's current over the Miller capacitor, so vrefp does not overshoot by more than a code at the top tap.
 
-The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/slice_array.png). The drawn cells pass DRC and LVS and their extracted decision rows in signoff/slice_p.toml and signoff/slice_n.toml, which simulate Magic's netlist. The converter's rows in signoff/bagra.toml are still judged on the schematic slices. A reduced extraction of the slices (`make reduced`, scripts/layout/reduce.py) keeps the schematic's own transistors with the drawn junction areas and Magic's wiring capacitors, with couplings under 0.3 fF folded into capacitance to ground. It runs as fast as the schematic, where Magic's full netlist ran more than ten times slower, and reads the P slice's decision time 2% faster than Magic's netlist. With it the convert bench at ff_hot reads 4.90 mW against the power row's 4.5 mW, because the drawn wiring adds about 0.7 mW of switching power, so bagra.toml waits for a cut in power before it takes the extraction (runs/cpu/extracted.md, signoff/pending). The bias block, the buffer, the mux and the clock driver are not drawn yet.
+The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/slice_array.png). The drawn cells pass DRC and LVS and their extracted decision rows in signoff/slice_p.toml and signoff/slice_n.toml, which simulate Magic's netlist. The converter's rows in signoff/bagra.toml are still judged on the schematic slices. A reduced extraction of the slices (`make reduced`, scripts/layout/reduce.py) keeps the schematic's own transistors with the drawn junction areas and Magic's wiring capacitors, with couplings under 0.3 fF folded into capacitance to ground. It runs as fast as the schematic, where Magic's full netlist ran more than ten times slower, and reads the P slice's decision time 2% faster than Magic's netlist. With it the convert bench at ff_hot read 4.90 mW, on slices with output clamps (runs/slices/kick_clamp.md), against the power row's 4.5 mW, because the drawn wiring adds about 0.7 mW of switching power, so bagra.toml waits for a cut in power before it takes the extraction (runs/cpu/extracted.md, signoff/pending). The bias block, the buffer, the mux and the clock driver are not drawn yet.
 
 ## Results
 
@@ -45,11 +45,11 @@ Every figure in this table comes from the CI run of commit fc15e24 (`.ci/run` on
 | logic_bench, logic_bench_checks, logic_reset | 0, at least 1, 0 | 0, 945, 0 | | | met |
 | testmode, enob, enob_stretch, model_agreement, flow rows | | not built | | | open |
 
-That CI run ended SIGNOFF FAIL on the three ramp rows alone. Both mismatch draws gave equal counts at tt, and signoff refuses equal samples of a row with samples, because nothing then shows that mismatch acts. The ramp deck now prints the macro's mean supply current over the counted samples beside the counts (checked on a 40 ns cut of the deck with two draws at tt, which read 2082 and 2199 uA). The whole CI has not been run again since that change.
+That CI run ended SIGNOFF FAIL on the three ramp rows alone, because both mismatch draws gave equal counts at tt and signoff refuses equal samples of a row with samples. The ramp deck now prints the macro's mean supply current over the counted samples beside the counts, and CI of commit eda1c2c passed in 5379 s. Since then the ptail copies hang on the reference diode and the buffer's Miller capacitor is 1.9 pF. The CI run of commit 66a7def (with slices that are out of the tree again, runs/slices/kick_clamp.md) read for the buffer a phase margin of 69.5, 69.0 and 70.8 deg, start-up in 84.3, 94.4 and 79.0 ns, an overshoot of 3.1, 4.5 and 0.6 mV, and the tail lines within 1% after 15, 15 and 10 ns at tt, ss_cold and ff_hot. That run went past CI's two hours and was not used for this table.
 
 The extracted P slice decides in 1.578 ns at ss_cold, 22 ps inside its limit. Its weak latch tail switch, which holds its offset at ff_hot, costs that speed, and the extracted wiring adds 0.6 ns to the schematic's 0.955 ns.
 
-At the four crossings of the ranges (runs/crossings.md, decision, inmux and refbuf benches), ss_cold with bcs passives misses two own rows: the idle-pin error of the mux reads 230 mV and the buffer overshoots by 23.9 mV. Both are open in signoff/pending.
+At the four crossings of the ranges (runs/crossings.md, decision, inmux and refbuf benches), every row of those benches holds. ss_cold with bcs passives first missed two own rows: the mux's idle-pin error read 230 mV, which came from a DC point of the testbench solved with the wrong path selected, and the buffer overshot by 23.9 mV, which the larger Miller capacitor mended (doc/failures.rst). The decision bench there ran on the slices before their output clamps, and neither the buffer at ff_hot_wcs nor the inmux testbench at the other three crossings was rerun after those changes.
 
 The input capacitance of vin_int with the whole array reads 1.14 and 1.08 pF at 0.30 and 0.80 V at tt, 1.08 and 1.04 pF at ss_cold and 1.26 and 1.22 pF at ff_hot (inmux bench). The main open row of the converter is the kick on vin_int, and the N preamplifier near full scale causes most of it at ff_hot. The ramp's CPU time and CI's time are in runs/cpu.
 

@@ -1,6 +1,6 @@
 # Output clamps against the kick on vin
 
-Both slice kinds now clamp the preamplifier output that carries the whole tail when vin is far
+This cut is not in circuits/ now (see Taken out for run time at the end). Both slice kinds clamp the preamplifier output that carries the whole tail when vin is far
 from the tap. In the N slice a 32/0.3 um NMOS follower from vdd sits on each output (XKA on dvin,
 XKB on dtap) with its gate on the cascode line cg, and an 8/1 um NMOS gate capacitor (XFA, XFB)
 sits on each output as well. In the P slice a 3/0.3 um PMOS (XQC on pa, XQD on pb) runs from
@@ -31,8 +31,7 @@ tail and lifts pa to 0.54 V, against 0.31 V at balance, where the cascode with i
 has no room left. The P slice's kick at 0.25 V (0.485 mV at slice 15) was the largest one-slice
 figure of either kind.
 
-We also wrote a shorter deck for these two levels (build/work/kick/array_kick.sp, a scratch
-deck). It holds the analog macro without its logic, with vrefp from a source, the input through
+We also wrote a shorter deck for these two levels (runs/slices/kick/array_kick.sp). It holds the analog macro without its logic, with vrefp from a source, the input through
 1 kOhm and the mux, and reads the largest error in the first 1.6 ns after the clock pin's edges
 at 27.5, 32.5 and 37.5 ns, for a source at 0.803, 0.278 and 0.559 V. On the previous slices it
 read -11.29, -9.28 and -3.43 mV at ff_hot, within 5 % of the converter run, in 3 minutes
@@ -68,12 +67,13 @@ constant about 8 ns (33 kOhm with about 0.24 pF).
 
 Every figure comes from the schematic unless its line says extracted, simulated with
 
-    signoff sim build/work/kick/cfg.toml BENCH --corner CORNER --schematic -j 1 -D slice_n=... -D slice_p=...
+    signoff sim runs/slices/kick/cfg.toml BENCH --corner CORNER --schematic -j 1 -D slice_n=... -D slice_p=...
 
-where build/work/kick/cfg.toml includes signoff/bagra.toml, replaces both slices with the files
-given and adds the decks runs/slices/preamp/kick_n.sp, kick_p.sp, char_n.sp, char_p.sp and the
-scratch array deck. The final netlists are build/work/kick/final_n.spice and final_p.spice,
-equal to circuits/bagra_slice_n.spice and bagra_slice_p.spice.
+where runs/slices/kick/cfg.toml includes signoff/bagra.toml, replaces both slices with the files
+given (by default the ones in circuits/) and adds the decks runs/slices/preamp/kick_n.sp,
+kick_p.sp, char_n.sp, char_p.sp and the array deck. The runs were made with a scratch copy of
+that configuration, and the variants' netlists were scratch files that were not kept. The
+final variants are equal to circuits/bagra_slice_n.spice and bagra_slice_p.spice.
 
 ### Whole converter
 
@@ -92,7 +92,7 @@ Note that the reference buffer in the tree changed between these two runs (its M
 capacitor went from 1.51 to 1.9 pF), so the wake-up figures are not a comparison of the slices
 alone. The bias block was the same in both.
 
-| Array deck (build/work/kick/array_kick.sp, schematic) | tt | ss_cold | ff_hot |
+| Array deck (runs/slices/kick/array_kick.sp, schematic) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Before, source at 0.803 / 0.278 / 0.559 V | | | -11.29 / -9.28 / -3.43 mV |
 | Clamps, source at 0.803 / 0.278 / 0.559 V | -1.31 / -1.74 / -0.85 mV | -0.62 / -0.90 / -0.59 mV | -2.64 / -3.39 / -1.52 mV |
@@ -152,9 +152,8 @@ cascode row and the output capacitors at the ends of the tail row.
 
 ## Runs
 
-Every run is `signoff sim build/work/kick/cfg.toml BENCH --corner CORNER --schematic -j 1`
-with `-D slice_n=build/work/kick/VARIANT.spice` or `-D slice_p=...` (run.sh, runp.sh, runf.sh
-and runa.sh in that folder), except the two converter runs, which took both files. The first
+Every run is `signoff sim CONFIG BENCH --corner CORNER --schematic -j 1` with the
+configuration above and `-D slice_n=VARIANT.spice` or `-D slice_p=...`, except the two converter runs, which took both files. The first
 few runs before the `--schematic` flag was added used the schematics too, except one char_p
 run of the base P slice, which signoff took from the reduced extraction and which was rerun.
 Variants are named as their files.
@@ -218,3 +217,22 @@ and the same for slice_n, after `make layout` and `make rules`.
 - An NMOS diode on pa and pb in the reset row added a routing track, which moved the P slice's
   Metal3 straps by 0.7 um, and putting the PMOS clamps in the tail row broke the planted
   merged-well fault's patch. Fix: a row of their own above the pair.
+
+## Taken out for run time
+
+The clamps were in commit 66a7def. Its CI run (`.ci/run` on a clean clone with an empty HOME,
+2026-12-26, schematic slices) met every converter row it reached: vin_kick 1.61, 0.78 and
+3.08 mV at tt, ss_cold and ff_hot, code_errors 0, wake-up 97.3, 107.3 and 87.3 ns, power 3.31,
+2.69 and 4.17 mW, offset sigma P 1.61, 1.60 and 2.60 mV and N 2.26, 2.10 and 2.72 mV (40
+samples), decision P 0.617, 0.955 and 0.482 ns and N 0.286, 0.498 and 0.238 ns, and ramp DNL
+0.50 and 0.50 LSB at tt and 0.375 LSB at ff_hot (sample 1), with no missing codes and no falls.
+But each ramp draw took 75 to 80 minutes of CPU, against 53 to 61 minutes of wall time for the
+slices without clamps, and the sixth draw, which starts when the first convert run ends, would
+have ended the run after more than two hours. A 200 ns cut of the kick deck (wake-up and ten
+conversions) on the same loaded machine took 640 s of CPU with the clamps and 597 s without,
+and the slices of commit eda1c2c with the bias block and buffer of either commit took 564 and
+566 s side by side, so the cost lies in the clamped slices' conversion cycles, where most
+clamps conduct. The slices went back to the cut of commit eda1c2c, and vin_kick is open again
+(signoff/pending). The clamps come back once a conversion cycle with them costs no more than
+one without, for example with MIM output capacitors in place of the MOS gate capacitors, or
+once the ramp deck itself runs faster.
