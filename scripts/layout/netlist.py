@@ -7,13 +7,17 @@ ROOT = Path(__file__).resolve().parents[2]
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
-def microns(text):
-    """A length in um, as an int where it is whole, so names and PCell values read as written."""
+def number(text):
+    """A SPICE number with an optional scale suffix, in SI units."""
     match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text.strip())
     if match is None:
-        raise ValueError(f"not a length: {text}")
-    value = float(match.group(1)) * SCALE.get(match.group(2), 1.0) * 1e6
-    value = round(value, 6)
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def microns(text):
+    """A length in um, as an int where it is whole, so names and PCell values read as written."""
+    value = round(number(text) * 1e6, 6)
     return int(value) if value == int(value) else value
 
 

@@ -13,7 +13,6 @@ chain's two ends in equal parts.
 """
 import argparse
 import os
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -26,11 +25,6 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 INVERTER = {"sg13_lv_pmos": 1.12, "sg13_lv_nmos": 0.74}   # sg13g2_inv_1 widths in um
 
 
-def number(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
-    return float(match.group(1)) * netlist.SCALE.get(match.group(2), 1.0)
-
-
 def read_magic(path):
     """Transistors, resistors and capacitors of a flat Magic netlist."""
     transistors, resistors, capacitors = [], [], []
@@ -40,16 +34,16 @@ def read_magic(path):
         if head.lower().startswith((".subckt", ".ends")) or head.startswith("Rfloat"):
             continue
         if head.startswith("C"):
-            capacitors.append((words[1], words[2], number(words[3])))
+            capacitors.append((words[1], words[2], netlist.number(words[3])))
             continue
         nets = [word for word in words[1:] if "=" not in word]
         params = {key: value for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
         model = nets.pop()
         if model in MOS:
             transistors.append({"model": model, "d": nets[0], "g": nets[1], "s": nets[2], "b": nets[3],
-                                "w": number(params["w"]) * 1e6, "l": number(params["l"]) * 1e6,
-                                "ad": number(params["ad"]), "as": number(params["as"]),
-                                "pd": number(params["pd"]), "ps": number(params["ps"])})
+                                "w": netlist.number(params["w"]) * 1e6, "l": netlist.number(params["l"]) * 1e6,
+                                "ad": netlist.number(params["ad"]), "as": netlist.number(params["as"]),
+                                "pd": netlist.number(params["pd"]), "ps": netlist.number(params["ps"])})
         elif model == "rppd":
             resistors.append((nets[0], nets[1]))
         elif model != "cap_cmim":
