@@ -311,9 +311,11 @@ class Router:
     shares one track height. A pair that crosses gets two full tracks between vss shields.
     """
 
-    def __init__(self, axis, pairs):
+    def __init__(self, axis, pairs, quiet=()):
         self.axis = axis
         self.pairs = pairs
+        # nets whose trunks keep the neighbouring columns empty
+        self.quiet = set(quiet)
         self.placed = []
         self.channels = []
 
@@ -435,9 +437,13 @@ class Router:
             ys = [t["y"] for t in nets[net]]
             return min(ys) - 0.6, max(ys) + 0.6
 
-        def free(column, low, high):
-            if any(not (high < a or low > b) for a, b in used.get(column, [])):
+        def free(column, low, high, net=None):
+            if any(not (high < a or low > b) for a, b, _ in used.get(column, [])):
                 return False
+            for side in (round(column - 0.5, 3), round(column + 0.5, 3)):
+                if any(not (high < a or low > b) and (net in self.quiet or other in self.quiet)
+                       for a, b, other in used.get(side, [])):
+                    return False
             return not any(x0 - 0.35 < column < x1 + 0.35 and not (high < y0 or low > y1)
                            for x0, y0, x1, y1 in blockages)
 
@@ -467,12 +473,13 @@ class Router:
                 mirror = round(2 * self.axis - column, 3)
                 if net in partner:
                     other = partner[net]
-                    if column == mirror or not free(column, *span(net)) or not free(mirror, *span(other)):
+                    if column == mirror or not free(column, *span(net), net) or \
+                            not free(mirror, *span(other), other):
                         continue
                     value = cost(net, [column]) + cost(other, [mirror])
                 else:
                     low, high = span(net)
-                    if not free(column, low, high) or not free(mirror, low, high):
+                    if not free(column, low, high, net) or not free(mirror, low, high, net):
                         continue
                     value = cost(net, {column, mirror})
                 if best is None or value < best[0]:
@@ -485,7 +492,7 @@ class Router:
             else:
                 placements = [(net, c) for c in sorted({column, mirror})]
             for name, c in placements:
-                used.setdefault(c, []).append(span(name))
+                used.setdefault(c, []).append((*span(name), name))
                 for track in nets[name]:
                     track.setdefault("columns", []).append(c)
                 trunks.append((c, [t["y"] for t in nets[name]]))

@@ -9,7 +9,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
-from drawing import LABEL_TEXT, Group, Router, write_cell  # noqa: E402
+from drawing import LABEL_TEXT, M2, TRACK, Group, Router, rect, write_cell  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 WORK = ROOT / "build/layout/slice_p"
@@ -64,6 +64,45 @@ STRAPS = {
     "latch": [("vdd", 1.2)],
     "pair": [("vin", 0.5), ("pbias", 0.5), ("vwell", 0.5)],
 }
+
+# The latch nodes set the decision time, so their trunks keep the next columns free.
+QUIET = ("yp", "ym")
+
+# Tracks that trade heights after a channel is stacked, so that the nodes that carry the
+# decision sit next to their own row
+SWAPS = {"hold_n": [("rp", "q"), ("rm", "qb")],
+         "hold_p": [("rp", "q"), ("rm", "qb")],
+         "latch": [("pa", "ls")]}
+
+# Nets joined inside the buffer row on Metal2, with no track of their own
+LINKS = ("sp", "sm")
+
+# Empty height at the top of a channel. The links free one track of the buffer channel, and
+# the rows above must stay at their straps.
+SPARE = {"buffers": 0.7}
+
+
+class SliceRouter(Router):
+    """The slice router with some tracks of a channel exchanged.
+
+    Only tracks of equal width change places, so the full-width straps and shields keep the
+    heights at which the N slice and the array meet them.
+    """
+
+    def add_channel(self, name, group, dx, y, straps, below=False):
+        end = super().add_channel(name, group, dx, y, straps, below)
+        tracks = [track for track in self.channels[-1]["tracks"] if not track["strap"]]
+        for first, second in SWAPS.get(name, []):
+            height = {track["net"]: track["y"] for track in reversed(tracks)}
+            low, high = height[first], height[second]
+            lines = ([t for t in tracks if t["y"] == low], [t for t in tracks if t["y"] == high])
+            if {track["width"] for track in lines[0] + lines[1]} != {TRACK}:
+                raise SystemExit(f"{first} and {second} are not both plain tracks")
+            for track in lines[0]:
+                track["y"] = high
+            for track in lines[1]:
+                track["y"] = low
+        return end
 
 
 def pcell_name(kind, *values):
@@ -146,6 +185,20 @@ def device_rows(rows, transistors, inverters, cells, inverter, pmos_rows):
     return built
 
 
+def linked(group, nets):
+    """The row with the two terminals of each of nets joined by a Metal2 dogleg, in place of a track."""
+    for net in nets:
+        ends = sorted((y, x) for x, y, name, _ in group.terminals if name == net)
+        if len(ends) != 2:
+            raise SystemExit(f"{net} has {len(ends)} terminals in its row, not two")
+        (y_low, x_low), (y_high, x_high) = ends
+        group.shapes.append(rect(M2, min(x_low, x_high) - 0.15, y_high - 0.1,
+                                 max(x_low, x_high) + 0.15, y_high + 0.1))
+        group.shapes.append(rect(M2, x_low - 0.1, y_low - 0.145, x_low + 0.1, y_high + 0.1))
+    group.terminals = [terminal for terminal in group.terminals if terminal[2] not in nets]
+    return group
+
+
 def main():
     cells = make_pcells(variants())
     inverter = kit_inverter()
@@ -156,6 +209,7 @@ def main():
     capacitors = {row[0]: row for row in CAPACITORS}
 
     rows = device_rows(ROWS, transistors, inverters, cells, inverter, PMOS_ROWS)
+    rows = [(name, linked(group, LINKS) if name == "buffers" else group) for name, group in rows]
 
     def half(names, capacitor):
         bars = [(cells[pcell_name("rppd", *resistors[name][1:3])], *resistors[name][3:])
@@ -183,14 +237,14 @@ def main():
                           [resistors[name][3:] for name in ("XR1", "XR2", "XR3")],
                           cells[pcell_name("cmim", *capacitors["XCT"][1:3])], STRAPS["ladder"][0][1])
 
-    router = Router(axis, PAIRS)
+    router = SliceRouter(axis, PAIRS, QUIET)
     top = gdstk.Cell(CELL)
     router.place_row(ladder, 0.0, 0.0)
     y = router.add_channel("ladder", ladder, 0.0, ladder.height, STRAPS["ladder"])
     for row_name, group in rows:
         router.place_row(group, centred(group), y + 0.8)
         y = router.add_channel(row_name, group, centred(group), y + 0.8 + group.height,
-                               STRAPS.get(row_name, []))
+                               STRAPS.get(row_name, [])) + SPARE.get(row_name, 0.0)
     y = router.add_channel("loads_below", loads, centred(loads), y + 0.4, [], below=True)
     router.place_row(loads, centred(loads), y + 1.2)
     y = router.add_channel("loads", loads, centred(loads), y + 1.2 + loads.height, [])

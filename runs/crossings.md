@@ -3,9 +3,9 @@
 The shortest bench of each block was run outside CI at four crossings of the specification's
 ranges, with `signoff sim scripts/crossings.toml BENCH --corner CORNERS` (`make crossings`
 runs the decision, inmux and refbuf benches there). Every figure comes from the schematic,
-and each names its run from the table of runs below. The first-cut slices' figures at the
-same crossings (commit 862cb39) are in the git history of this file, and the first
-preamplified cut's in runs/slices/preamp/crossings.md.
+except those of the drawn slices, and each names its run from the table of runs below. The
+first-cut slices' figures at the same crossings (commit 862cb39) are in the git history of
+this file, and the first preamplified cut's in runs/slices/preamp/crossings.md.
 
 | Crossing | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -21,6 +21,9 @@ preamplified cut's in runs/slices/preamp/crossings.md.
 | 3 | `signoff sim scripts/crossings.toml refbuf --corner ss_cold_bcs -j 1` | as run 1, with the buffer's Cc at 1.9 pF |
 | 4 | `signoff sim CONFIG refbuf --corner ss_hot_low --schematic -j 1` | as run 3 |
 | 5 | `signoff sim CONFIG refbuf --corner ff_hot_low --schematic -j 1` | as run 3 |
+| 6 | `signoff sim scripts/crossings_slice_p.toml decision --corner ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 2` | drawn P slice with the wiring of runs/slices/slice_p_wiring.md (trial 3) |
+| 7 | `signoff sim scripts/crossings_slice_n.toml decision --corner ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs -j 2` | drawn N slice as in commit e08d086 |
+| 8 | as run 6 | drawn P slice as in commit e08d086 |
 
 CONFIG is a scratch configuration that includes scripts/crossings.toml and takes bagra_bias,
 bagra_slice_p and bagra_slice_n from commit eda1c2c, which holds the same three cells as
@@ -37,6 +40,23 @@ full-scale steps. Limit 1.6 ns. All from run 1.
 | ff_hot_low | 0.643 | 0.310 |
 | ss_cold_bcs | 0.976 | 0.547 |
 | ff_hot_wcs | 0.469 | 0.229 |
+
+## Drawn slices (decision bench, Magic's netlist)
+
+The drawn slices' own decision benches (benches/slice_decision_p.sp at tap 15 and
+benches/slice_decision_n.sp) on Magic's netlist of each slice, 4.7 mV either side of the
+threshold. scripts/crossings_slice_p.toml and scripts/crossings_slice_n.toml add the four
+crossings to signoff/slice_p.toml and signoff/slice_n.toml. Limit 1.6 ns.
+
+| Crossing | tdec_p_ns, run 6 | tdec_n_ns, run 7 | tdec_p_ns before the rewiring, run 8 |
+|---|---|---|---|
+| ss_hot_low | 1.482 | 0.704 | 1.733 |
+| ff_hot_low | 0.929 | 0.427 | 1.091 |
+| ss_cold_bcs | 1.422 | 0.742 | 1.558 |
+| ff_hot_wcs | 0.667 | 0.303 | 0.784 |
+
+Note that ss_hot_low, not ss_cold, is the slowest case of the drawn P slice. Before the
+rewiring it missed the limit there by 0.13 ns, and it now holds it by 0.12 ns.
 
 ## Input mux (inmux bench, slice array as load)
 
