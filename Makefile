@@ -16,7 +16,7 @@ RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_encoder.sv
 
 all: build
 
-build: venv tables logic synth layout
+build: venv tables logic synth layout reduced
 
 # Python environment of the measurement code and the model
 venv: $(VENV)/ready
@@ -97,15 +97,19 @@ test: build
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
-# whole converter at one corner, printing the codes
+# Whole converter at one corner, printing the codes. signoff sim exits non-zero when a row
+# misses, so its status is left to the codes listing, which fails when the run wrote no record.
 sim: build
-	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER)
+	rm -rf build/signoff/bagra.sim.convert
+	$(SIGNOFF) sim $(CONFIG) convert --corner $(CORNER) || echo "convert: a row missed or the run failed (see above)"
 	$(PYTHON) -m bagra.post codes build/signoff/bagra.sim.convert/spec/convert/$(CORNER) $(CORNER)
 
-# each block's shortest bench at the crossings of the ranges, record in runs/crossings.md
+# each block's shortest bench at the crossings of the ranges, the drawn slices' too, record in runs/crossings.md
 CROSSINGS := ss_hot_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 crossings: build
 	$(SIGNOFF) sim scripts/crossings.toml decision inmux refbuf --corner $(CROSSINGS) -j 4
+	$(SIGNOFF) sim scripts/crossings_slice_p.toml decision --corner $(CROSSINGS) -j 4
+	$(SIGNOFF) sim scripts/crossings_slice_n.toml decision --corner $(CROSSINGS) -j 4
 
 clean:
 	rm -rf build/tables build/logic build/synth build/signoff build/gds build/layout $(VENV)

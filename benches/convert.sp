@@ -37,8 +37,10 @@ xload1 d1n d1 vbench 0 sg13g2_inv_1
 xload0 d0n d0 vbench 0 sg13g2_inv_1
 xloadscan scan_outn scan_out vbench 0 sg13g2_inv_1
 
-* macro runs: trapezoidal steps and the default tolerance cut the CPU time by 2.8 against gear at 1e-4
-.option method=trap reltol=1e-3
+* Macro runs: trapezoidal steps at the default relative tolerance. The charge, current and
+* voltage tolerances sit ten times above their defaults, and the step is capped at 500 ps in
+* the tran line, which halves the Newton iterations with the same codes (runs/cpu/cycle_cost.md).
+.option method=trap reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
 
 .control
 set num_threads=1
@@ -46,7 +48,7 @@ save v(vdd) v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int) v(en) i(vdd)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   save v(xadc.q$k)
 end
-tran 100p 710n
+tran 100p 710n 0 500p
 let vsup = v(vdd)[0]
 
 * every latch output near a rail before enable
@@ -67,5 +69,6 @@ let power_analog_mw = -iavg * vsup * 1e3
 print power_analog_mw
 
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int) v(en)
+rusage all
 .endc
 .end

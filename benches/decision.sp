@@ -290,6 +290,7 @@ else
   let tdec_n_ns = worst_n
   print tdec_p_ns tdec_n_ns
 end
+rusage all
 .endc
 
 .end

@@ -36,7 +36,8 @@ xseldrv sel seld vdd vss sg13g2_buf_1
 xdut vin vforce sel out vdd vss bagra_inmux
 
 * Load on out: the whole slice array with its bias, reference and clock driver, clock
-* stopped low (comparators in reset, preamplifiers on), and the input spine's wire.
+* stopped low (comparators in reset, preamplifiers on), and the route from the mux to the
+* array. The spine along the array is in the drawn slices.
 vref_source vref_source 0 {vref}
 rvref vref_source vref 1k
 iibias vdd ibias {ibias}
@@ -48,7 +49,7 @@ xarray out vrefp clkp clkn en vwell ntail ptail
 + q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 vdd vss bagra_slice_array
 xenable en 0 vdd vss sg13g2_inv_1
 xclock clk vdd vdd vss sg13g2_inv_1
-xcwire out vss cparasitic c=120f
+xcwire out vss cparasitic c=40f
 
 * Test current pulled from out for the on-resistance; zero elsewhere.
 itest out 0 dc 0
@@ -58,7 +59,7 @@ set noaskquit
 set num_threads=1
 
 * 1. Real edge on sel: vin (0.30 V) to vforce (0.80 V) and back.
-tran 10p 110n
+tran 100p 110n
 meas tran t_sel when v(sel)={vddc/2} rise=1
 meas tran t_set when v(out)=0.790625 rise=1
 let switch_ns = (t_set - t_sel) * 1e9
@@ -124,6 +125,7 @@ alter vvin dc = 0.80
 ac lin 1 1meg 1meg
 let cin_high_pf = abs(imag(1 / v(out))) / (2 * pi * 1e6) * 1e12
 print cin_high_pf
+rusage all
 .endc
 
 .end

@@ -10,7 +10,8 @@ bagra kick: a quarter of a code either side of taps 30, 16 and 1, after the wake
 .control
 set num_threads=1
 save v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int)
-tran 100p 465n
+tran 100p 465n 0 500p
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int)
+rusage all
 .endc
 .end

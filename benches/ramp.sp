@@ -10,7 +10,7 @@ bagra ramp: 256 samples over exactly 32 LSB at 200 MS/s, after the wake-up
 .control
 set num_threads=1
 save v(d4) v(d3) v(d2) v(d1) v(d0) i(vdd)
-tran 100p 1445n
+tran 100p 1445n 0 500p
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * The counts can come out equal in two mismatch draws, so an analog figure goes beside them:
@@ -18,5 +18,6 @@ wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0)
 meas tran idd_avg avg i(vdd) from=152.5n to=1427.5n
 let idd_ramp_ua = -idd_avg*1e6
 print idd_ramp_ua
+rusage all
 .endc
 .end

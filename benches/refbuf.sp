@@ -75,6 +75,10 @@ xload29 t29 q29 vdda 0 sg13g2_inv_1
 xload30 t30 q30 vdda 0 sg13g2_inv_1
 xload31 t31 q31 vdda 0 sg13g2_inv_1
 
+* The array clocks through the wake-up, so this deck takes the macro decks' tolerances. They
+* leave the phase margin, start-up and overshoot as they were at gear and 1e-4 (runs/cpu/cycle_cost.md).
+.option method=trap reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+
 .control
 set num_threads=1
 
@@ -109,7 +113,7 @@ end
 
 * wake-up from power-down with the array clocking
 save v(vrefp) v(en) v(nbias) v(ntail) v(ptail) v(clkp) i(vdd)
-tran 20p 320n
+tran 100p 320n 0 500p
 let vop = op1.vrefp_op
 let low = op1.lowband
 let high = op1.highband
@@ -182,5 +186,6 @@ meas tran vdip min v(vrefp) from=$&tedge to=$&tdecide
 let vrefp_dip_mv = (vop - vdip)*1e3
 print vrefp_dip_mv
 wrdata refbuf_wave.txt v(vrefp) v(clkp) v(en) v(nbias) v(ntail) v(ptail)
+rusage all
 .endc
 .end

@@ -118,6 +118,7 @@ else
   end
   print tdec_n_ns
 end
+rusage all
 .endc
 
 .end

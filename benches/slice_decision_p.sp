@@ -122,6 +122,7 @@ else
   end
   print tdec_p_ns
 end
+rusage all
 .endc
 
 .end

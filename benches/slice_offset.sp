@@ -180,6 +180,7 @@ if (abs(offset_p_mv) gt edge) or (abs(offset_n_mv) gt edge)
 else
   print offset_p_mv offset_n_mv
 end
+rusage all
 .endc
 
 .end

@@ -87,12 +87,13 @@ xmtpark pcharge enb vss vss sg13_lv_nmos w=0.5u l=0.13u  $ parks the capacitor a
 xmtshare pcharge enb ptail vdd sg13_lv_pmos w=2u l=0.13u  $ shares it onto ptail within a ns
 xcp pcharge vss cap_cmim w={ptail_cap_side} l={ptail_cap_side}  $ 0.3 pF, lands ptail short of its level at ff_hot
 
-* wire load estimates
+* Wire load estimates. The tail lines and vwell run along the array in the drawn slices, so
+* only the route from this block to the array is left here.
 xwnr nref vss cparasitic c=10f
 xwnb nbias vss cparasitic c=30f
 xwpb pbias vss cparasitic c=10f
-xwvw vwell vss cparasitic c=20f
-xwnt ntail vss cparasitic c=60f
-xwpt ptail vss cparasitic c=60f
+xwvw vwell vss cparasitic c=10f
+xwnt ntail vss cparasitic c=10f
+xwpt ptail vss cparasitic c=10f
 
 .ends bagra_bias

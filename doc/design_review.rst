@@ -153,3 +153,53 @@ The first whole converter, with every block as first-cut transistors and the enc
      - blocks the specification (test mode)
      - Separate bias lines for each kind's tails, each a scaled diode at the slices' current density with its own precharge capacitor, on a reference diode that carries only the mirror inputs. The bias block alone settles in 14 to 15.5 ns at every corner. In the refbuf testbench ptail came within 1% only after 40 to 45 ns, because the buffer's sink returns about 80 fC of gate charge to nbias as vrefp leaves ground, and ptail's copies hung on nbias. They now hang on the reference diode, and the testbench reads 15, 15 and 10 ns at tt, ss_cold and ff_hot (runs/bias/tail_settle.md). The controller's settle window holds no 0 and no 31.
      - runs/bias/tail_settle.md; refbuf.tail_settle_ns (printed at every corner, no row); the controller's case is in the logic bench with the controller (signoff/pending)
+
+Review of the drawn slices
+--------------------------
+
+The landing with the preamplified slices, the drawn array and its two analog configurations was read as netlists, extraction and waveforms, and its CI run was repeated on a clean clone (85.6 minutes of wall time and 600 CPU-minutes on eight cores). The figures in the failing cases come from that run unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - Every converter row was judged on the schematic slices, while the specification asks for the offset of the extracted slice and for the ramp with the drawn array extracted. The drawn P slice decides 0.62 ns slower than its schematic, so the schematic figures overstate the margins. The extraction had been held back for the power at ff_hot (4.90 mW), but the power row holds at tt alone.
+     - blocks the specification
+     - signoff/bagra.toml gives both slices their layout and their reduced extraction, and the ladder ends their layout, so every converter row, the offset rows included, simulates the drawn array. The wire-load estimates that the slices' wiring now holds (the tail lines, vwell and the input spine along the array) are cut to the routes between blocks. The ff_hot power is printed and gates nothing.
+     - every converter row in CI; README results table
+   * - U2
+     - CI could not hold the rest of the specification. The converter's transients took 91% of its 600 CPU-minutes, the output clamps that met vin_kick pushed it past two hours, and the model, testmode and flow benches were still to come.
+     - blocks the specification
+     - The macro decks and the refbuf deck run at chgtol 1e-13, abstol 1e-10 and vntol 1e-5 with a 500 ps maximum step, which halves the Newton iterations of a conversion cycle with the same codes, and the inmux deck's transient runs at a 100 ps step. Each setting was kept only where the whole bench gave the same figures at tt. The ramp rows come first in the locked limits and the own rows are ordered longest bench first.
+     - runs/cpu/cycle_cost.md; runs/cpu/ci.md
+   * - U3
+     - vin_int was kicked by 6.6, 2.3 and 11.8 mV (tt, ss_cold, ff_hot) inside the decision window without the output clamps. The ramp rows held, but the kick is a threshold shift that depends on the input level.
+     - costs margin
+     - The clamps cost about 30% more per conversion cycle, which the CI budget of 300 CPU-minutes does not hold with the present benches (runs/cpu/ci.md), so they stay out and the own row stays open with its best figure.
+     - convert.vin_kick_mv (row vin_kick); kick bench (row kick_errors); runs/slices/kick_clamp.md
+   * - U4
+     - The drawn P slice decided tap 15 in 1.578 ns at ss_cold on Magic's netlist, 22 ps inside 1.6 ns, and the drawn slices had not been run at the crossings.
+     - costs margin, may block at a crossing
+     - The wiring of the latch-to-output path and of the latch nodes was shortened, which reads 1.409 ns at ss_cold with the offset unchanged. At the crossings the drawn P slice was slowest at ss, 1.08 V and 125 C, where it read 1.733 ns before the change and 1.482 ns after.
+     - signoff/slice_p.toml (row decision_time_p); runs/slices/slice_p_wiring.md; runs/crossings.md
+   * - U5
+     - The README's results table came from an earlier tree. It gave the tail lines 40 to 45 ns and marked them open, where the landed tree read 10 to 15 ns.
+     - costs trust
+     - The table is written from the CI run of the landed tree and names it.
+     - README
+   * - U6
+     - The two kinds sample a moving input at different moments. Each P preamplifier output carries 33 kOhm against about 0.1 pF, a time constant of 3 to 4 ns, against 1.3 to 1.6 ns for the N kind, so on a falling input of about 1 LSB/ns codes 13 to 16 read up to two codes high. No row of the specification sees it.
+     - costs margin
+     - The lag bench prints each kind's lag for a one-code step at taps 15 and 16 on the extracted slices: 3.01, 3.73 and 2.70 ns for the P kind and 1.54, 1.87 and 1.45 ns for the N kind at tt, ss_cold and ff_hot, a skew of 1.25 to 1.87 ns. The model and the datasheet take it once they are built (signoff/pending). Bringing the kinds together waits until the specification is built.
+     - lag bench (printed, no row); runs/slices/lag.md
+   * - U7
+     - `make sim CORNER=tt` on a fresh clone stopped with make's error after the convert bench, because `signoff sim` exits non-zero when a row misses, so the listing of codes never printed.
+     - costs the user
+     - make sim goes on to the listing, which fails only when the run wrote no record.
+     - make sim on a fresh clone

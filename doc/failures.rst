@@ -27,6 +27,12 @@ Mixed-signal runs
 The macro ran at 19 s a clock cycle
    A first whole-converter run took 420 s for 22 cycles at tt, against the plan's estimate of 7 s a cycle. Nearly all of it was device evaluation (7 ms for each Newton iteration), and the 20 ps print step also capped the time step at 20 ps. The macro benches now print at 100 ps and run with trapezoidal integration at the default relative tolerance, which brought the same run to 6.7 s a cycle. The block benches keep gear at 1e-4.
 
+The tightest step settings stopped the macro
+   With chgtol at 1e-12 a 50-cycle cut of the ramp deck took 35% of the Newton iterations at tt, but the same setting with reltol 2e-3, or with the clock from a sine source, stopped with a timestep too small at 33 to 45 ns, and the refbuf deck with it stopped at 255 ns. A charge tolerance that large leaves the step unchecked until Newton fails at a clock edge. The macro decks use chgtol 1e-13, which halves the iterations and ran every bench through (runs/cpu/cycle_cost.md).
+
+The converter testbench stopped before its listing
+   `make sim` ran the convert bench and then stopped with make's error, because `signoff sim` exits non-zero when a row misses (vin_kick at tt), so the listing of codes never printed. The target now goes on to the listing, which fails only when the run wrote no record.
+
 Blocks
 ------
 
@@ -96,6 +102,9 @@ A DC sweep fell back to the wrong select level
 Buffer overshoot at the low capacitor corner
    At the same crossing the buffer overshot by 23.9 mV against 20 mV. The bcs corner takes 10% off every MIM capacitor, the Miller capacitor included, but not the output device's gate capacitance on x, so the unity-gain frequency rose more than the output pole and the loop rang as the slew ended. The Miller capacitor is now 1.9 pF instead of the sizing run's 1.51 pF, which reads 8.8 mV there and costs 27 ns of start-up at ss, 1.08 V and 125 C (118 ns against 150 ns) (runs/refbuf/startup.md).
 
+The drawn P slice decided slowly
+   The drawn P slice decided tap 15 in 1.578 ns at ss_cold and 1.733 ns at ss, 1.08 V and 125 C (Magic's netlist, decision bench), against 1.6 ns. Scaling the extracted capacitors net by net showed that the wiring on the latch-to-output path (sp, rp, q, qb) and on yp and ym sets the time, and that the preamplifier's nets do not, because they have settled when the latch fires. A clkn connector also ran 0.3 um from yp's. sp and sm are now joined inside the buffer row, q, qb and ls sit next to their rows, and the Metal4 columns beside yp and ym stay empty, which reads 1.409 and 1.482 ns with the offset unchanged (runs/slices/slice_p_wiring.md, runs/crossings.md).
+
 Measurement
 -----------
 
@@ -116,3 +125,6 @@ The ramp and kick decks counted samples during the wake-up
 
 Equal ramp counts were refused
    Once the slices met their offset rows, both ramp draws at tt read a DNL of 0.25 LSB, no missing code and no fall (CI run of commit fc15e24), and signoff refused the three ramp rows, because equal samples show nothing of mismatch. The ramp deck now prints the macro's mean supply current over the counted samples beside its counts.
+
+The latch's kick crossed the lag bench's threshold
+   In the lag bench the preamplifier's differential output crossed its middle at the clock edge that ends evaluation at ss_cold (N) and ff_hot (P), and the latch's kick carried it over the middle up to three times within 0.52 ns. The bench averages each settled level over a whole clock cycle and takes the last crossing, which the output's slope after the kick confirms within about 0.1 ns (runs/slices/lag.md).
