@@ -15,7 +15,7 @@ bagra is a 5-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices o
 
 Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. Slice k compares the input with tap k (0.25 V + k LSB). The comparator is a static preamplifier of the slice's kind (PMOS pair for taps 1 to 15, NMOS for 16 to 31) on a tail current source from its own bias line, with a cascode on each side between the pair and its loads, followed by a StrongARM latch and the SR latch. The preamplifier's gain of 4 to 7 divides the latch's mismatch, and the cascodes keep the latch's kick off the pair's drains, so little of it reaches vin_int. The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias block, its tail lines and the buffer are off, vrefp is pulled to ground and every latch is held with q low. At enable each bias line gets a precharge capacitor parked at the other rail, and the buffer slews vrefp at its first stage's current over the Miller capacitor, so vrefp does not overshoot by more than a code at the top tap.
 
-The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/slice_array.png). The drawn cells pass DRC and LVS and their extracted decision rows in signoff/slice_p.toml and signoff/slice_n.toml, which simulate Magic's netlist. The converter's rows in signoff/bagra.toml are still judged on the schematic slices. A reduced extraction of the slices (`make reduced`, scripts/layout/reduce.py) keeps the schematic's own transistors with the drawn junction areas and Magic's wiring capacitors, with couplings under 0.3 fF folded into capacitance to ground. It runs as fast as the schematic, where Magic's full netlist ran more than ten times slower, and reads the P slice's decision time 2% faster than Magic's netlist. With it the convert bench at ff_hot read 4.90 mW, on slices with output clamps (runs/slices/kick_clamp.md), against the power row's 4.5 mW, because the drawn wiring adds about 0.7 mW of switching power, so bagra.toml waits for a cut in power before it takes the extraction (runs/cpu/extracted.md, signoff/pending). The bias block, the buffer, the mux and the clock driver are not drawn yet.
+The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/slice_array.png). The drawn cells pass DRC and LVS and their extracted decision rows in signoff/slice_p.toml and signoff/slice_n.toml, which simulate Magic's netlist. Every converter row in signoff/bagra.toml simulates the drawn slices too, through a reduced extraction (`make reduced`, scripts/layout/reduce.py). It keeps the schematic's own transistors, so each half of a matched pair keeps its own mismatch draw, with the drawn junction areas and Magic's wiring capacitors, and folds couplings under 0.3 fF into capacitance to ground. It runs as fast as the schematic, where Magic's full netlist ran more than ten times slower, and reads the P slice's decision time 2% faster than Magic's netlist (runs/cpu/extracted.md). The bias block, the buffer, the mux and the clock driver are not drawn yet and are simulated as schematics with estimated wire loads.
 
 ## Results
 

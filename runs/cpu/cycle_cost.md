@@ -43,19 +43,67 @@ removes the pulse source's four breakpoints a cycle, cost more iterations than i
 The time points crowd into the first 0.5 ns after each clock edge at the pin, where every
 latch and the clock spines switch at once (20 of a's 71 points a cycle after the rising edge
 and 21 after the falling edge). A larger chgtol lets the step grow fastest there, but at
-1e-12 the runs stopped twice with a timestep too small, once in this cut and once in the
-refbuf deck. We took a: it halves the iterations, keeps every code and moves the supply
-current by 0.08%. Its settings went into benches/macro_running.inc, convert.sp, powerdown.sp
-and refbuf.sp, each transient with a 500 ps maximum step.
+1e-12 the runs stopped three times with a timestep too small, twice in this cut and once in
+the refbuf deck. We took a for the cut: it halves the iterations, keeps every code of the cut and
+moves the supply current by 0.08%. The whole benches below then decided where it stays.
 
 ## Whole benches before and after
 
 The before runs are the decks as they were (runs/cpu/trials/before/, configuration
 runs/cpu/trials/before.toml), the after runs the decks with setting a
-(runs/cpu/trials/after.toml), both on the same reduced extraction, run with
-`signoff sim CONFIG BENCH --corner tt`, the ramp with `--samples 2`.
+(runs/cpu/trials/after.toml), run with `signoff sim CONFIG BENCH --corner tt`, the ramp with
+`--samples 2` and its second sample stopped, so only sample 1 was compared. The P slice's
+wiring was redrawn while these ran, so after.toml simulates the slices' reduced extraction as
+the before runs read it (build/frozen, copied from a before run's folder).
 
-WHOLE_BENCH_TABLE
+| Bench at tt | Figures before | Figures after | Newton iterations | CPU time |
+|---|---|---|---|---|
+| convert | code_errors 0, wakeup_ns 97.328, vin_kick_mv 4.722, power_mw 3.927 (analog 3.529) | 0, 97.328, 4.812, 3.930 (3.532) | 102,593 to 51,993 | 2253 to 746 s |
+| kick | kick_errors 0 (largest departure over the counted edges 4.975 mV) | 0 (5.070 mV) | 67,948 to 34,258 | 1668 to 535 s |
+| powerdown | q_off_rail 0, idd_ua 331.10 (analog 0.567 uA) | 0, 331.12 (0.585 uA) | 13,179 to 5,986 | 470 to 124 s |
+| refbuf | pm_deg 69.049, startup_ns 84.24, overshoot_mv 4.468, tail_settle_ns 15, vrefp_dip_mv 0.024 | 69.049, 84.52, 4.462, 15, 0.023 | 77,087 to 18,176 | 1755 to 283 s |
+| ramp, sample 1 | dnl_max_lsb 0.25, no missing code, no fall, idd_ramp_ua 2978.35 | 0.375, none, none, 2979.63 | 215,693 to 109,843 | 3856 to 1552 s |
+
+Every figure held within the bounds we set (vin_kick_mv within 0.1 mV, wakeup_ns within a clock
+cycle, power_mw within 1%, the kick bench's codes equal), except the ramp's codes. Two of its
+256 samples read one code higher after (sample 151, 18 against 19, and sample 191, 23 against
+24), so its DNL moved from 0.25 to 0.375 LSB. The thresholds moved by a tenth of a millivolt or
+so, as vin_kick_mv did, and two samples lay closer than that to a threshold. The setting is
+therefore kept in the convert, kick, powerdown and refbuf decks and not in the ramp deck.
+
+## The ramp at smaller charge tolerances
+
+Both ramp decks below are the ramp as it was with one more option line and a 500 ps maximum
+step (runs/cpu/trials/ramp_v1.sp and ramp_v2.sp, configuration runs/cpu/trials/after.toml,
+same reduced extraction, sample 1 at tt).
+
+| Trial | Settings | dnl_max_lsb | Codes against before | idd_ramp_ua | Newton iterations | CPU time |
+|---|---|---|---|---|---|---|
+| v1 | chgtol 1e-13 alone | 0.375 | samples 151 and 191 one code higher, as with a | 2979.65 | 111,897 | 2295 s |
+| v2 | chgtol 3e-14, abstol 1e-10, vntol 1e-5 | 0.25 | every code the same | 2978.62 | 148,902 | 2943 s |
+
+So the charge tolerance alone moves those two thresholds, and at 3e-14 every code stays with
+31% fewer iterations than before. The ramp deck takes v2.
+
+## The refbuf deck at ss_cold
+
+In the CI run of commit b585d2c the refbuf deck with setting a stopped at ss_cold with a
+timestep too small at 188 ns (trouble with node vref), so its three rows gave no figure there.
+The ramp's setting v2, with the same 500 ps step (runs/cpu/trials/refbuf_v2.sp), ran through
+at ss_cold on both the frozen and the present extraction, and at tt it read:
+
+| Figure at tt | Before (gear, 1e-4, 20 ps step) | a | v2 |
+|---|---|---|---|
+| pm_deg | 69.049 | 69.049 | 69.049 |
+| startup_ns | 84.24 | 84.52 | 84.55 |
+| overshoot_mv | 4.468 | 4.462 | 4.464 |
+| tail_settle_ns | 15 | 15 | 15 |
+| vrefp_dip_mv | 0.024 | 0.023 | 0.023 |
+| Newton iterations | 77,087 | 18,176 | 16,376 |
+
+The start-up moves by 0.3 ns of 84 ns, far inside a clock cycle, and the rest is unchanged, so
+the refbuf deck takes v2. A run at gear and 1e-4 with chgtol 1e-13 was stopped unfinished.
+
 
 ## The inmux deck
 
