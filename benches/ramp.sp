@@ -7,14 +7,14 @@ bagra ramp: 256 samples over exactly 32 LSB at 200 MS/s, after the wake-up
 
 .include $ROOT/benches/macro_running.inc
 
-* At chgtol 1e-13, as in the convert and kick decks, two of the 256 codes of a draw moved. At
-* 3e-14 every code stays, and the Newton iterations drop by a third (runs/cpu/cycle_cost.md).
-.option chgtol=3e-14 abstol=1e-10 vntol=1e-5
+* The ramp keeps the default step tolerances. At chgtol 1e-13, as in the convert and kick decks,
+* two of the 256 codes of a draw moved, and at 3e-14 one draw stopped with a timestep too small
+* (runs/cpu/cycle_cost.md).
 
 .control
 set num_threads=1
 save v(d4) v(d3) v(d2) v(d1) v(d0) i(vdd)
-tran 100p 1445n 0 500p
+tran 100p 1445n
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * The counts can come out equal in two mismatch draws, so an analog figure goes beside them:

@@ -14,7 +14,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
                                         ("kick.sp", stimulus.kick_stop)])
 def test_deck_runs_past_last_sample(deck, stop):
     text = (BENCHES / deck).read_text()
-    match = re.search(r"^tran 100p (\S+)n 0 500p$", text, flags=re.M)
+    match = re.search(r"^tran 100p (\S+)n( 0 500p)?$", text, flags=re.M)
     assert match, deck
     assert float(match.group(1)) == pytest.approx(stop() * 1e9, abs=0.01)
 
