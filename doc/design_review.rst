@@ -176,7 +176,7 @@ The landing with the preamplified slices, the drawn array and its two analog con
    * - U2
      - CI could not hold the rest of the specification. The converter's transients took 91% of its 600 CPU-minutes, the output clamps that met vin_kick pushed it past two hours, and the model, testmode and flow benches were still to come.
      - blocks the specification
-     - The macro decks and the refbuf deck run at chgtol 1e-13, abstol 1e-10 and vntol 1e-5 with a 500 ps maximum step, which halves the Newton iterations of a conversion cycle with the same codes, and the inmux deck's transient runs at a 100 ps step. Each setting was kept only where the whole bench gave the same figures at tt. The ramp rows come first in the locked limits and the own rows are ordered longest bench first.
+     - The convert, kick and powerdown decks run at chgtol 1e-13, abstol 1e-10 and vntol 1e-5 with a 500 ps maximum step, which halves their Newton iterations with the same figures. The same setting moved two of the 256 codes of a ramp draw, and at chgtol 3e-14, which kept every code, one ramp draw stopped with a timestep too small in CI, so the ramp keeps its default tolerances. The refbuf deck runs at chgtol 3e-14, which cuts its iterations by 79% with the same figures. The inmux deck's transient runs at a 100 ps step. Each setting was kept only where the whole bench gave the same figures at tt. The ramp rows come first in the locked limits and the own rows are ordered longest bench first. CI still spends more than its 300 CPU-minute target (runs/cpu/ci.md).
      - runs/cpu/cycle_cost.md; runs/cpu/ci.md
    * - U3
      - vin_int was kicked by 6.6, 2.3 and 11.8 mV (tt, ss_cold, ff_hot) inside the decision window without the output clamps. The ramp rows held, but the kick is a threshold shift that depends on the input level.

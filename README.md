@@ -19,48 +19,54 @@ The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/s
 
 ## Results
 
-Every figure in this table comes from the CI run of commit fc15e24 (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 5400 s on eight cores), from `signoff run signoff/bagra.toml`, which simulates the slices' schematics. The extracted slices are judged only in signoff/slice_p.toml and signoff/slice_n.toml (their own table below). Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
+Every figure in this table comes from the CI run of commit 6fff73f (`.ci/run` on a clean clone with an empty HOME and the lock beside it, 2026-12-26, 3475 s and 430 CPU-minutes on eight cores, SIGNOFF OPEN on bagra and SIGNOFF PASS on slice_p and slice_n), from `signoff run signoff/bagra.toml`. The slices and the ladder ends are simulated from their extraction (the slices' reduced extraction, the ladder ends' Magic netlist), and the bias block, the buffer, the mux, the clock driver and the kit cells from their schematics, so every row below sees the drawn array. signoff's own table calls these rows "met on the schematic" because some blocks are still schematics. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| offset_sigma_p (40 samples) | at most 3.5 mV | 1.52 mV | 1.48 mV | 2.09 mV | met |
-| offset_sigma_n (40 samples) | at most 3.5 mV | 2.25 mV | 2.17 mV | 2.59 mV | met |
-| decision_time_p | at most 1.6 ns | 0.612 ns | 0.955 ns | 0.468 ns | met |
-| decision_time_n | at most 1.6 ns | 0.293 ns | 0.520 ns | 0.251 ns | met |
+| ramp_dnl (2 samples) | at most 0.85 LSB | 0.25, 0.125 | 0.25, 0.25 | 0.375, 0.25 | met |
+| ramp_missing_codes, ramp_monotonic (2 samples) | 0 | 0, 0 and 0, 0 | 0, 0 and 0, 0 | 0, 0 and 0, 0 | met |
 | function_tt, function (code errors, staircase) | 0 | 0 | 0 | 0 | met |
-| wakeup | at most 150 ns | 82.3 ns | 92.3 ns | 72.3 ns | met |
-| power | at most 4.5 mW | 3.29 mW (analog 2.89, logic 0.40) | 2.67 mW | 4.13 mW | met |
-| ramp_dnl (2 samples) | at most 0.85 LSB | 0.25, 0.25 | 0.25, 0.25 | 0.50, 0.50 | figures met, rows refused (below) |
-| ramp_missing_codes, ramp_monotonic | 0 | 0, 0 and 0, 0 | 0, 0 and 0, 0 | 0, 0 and 0, 0 | figures met, rows refused (below) |
-| vin_kick (own row) | at most 4.7 mV | 6.55 mV | 2.26 mV | 11.8 mV | open |
+| wakeup | at most 150 ns | 97.3 ns | 107.3 ns | 87.3 ns | met |
+| power | at most 4.5 mW at tt | 3.85 mW (analog 3.45, logic 0.40) | 3.13 mW (printed) | 4.77 mW (printed) | met |
+| offset_sigma_p (40 samples) | at most 3.5 mV | 1.71 mV | 1.80 mV | 1.80 mV | met |
+| offset_sigma_n (40 samples) | at most 3.5 mV | 2.03 mV | 1.90 mV | 2.39 mV | met |
+| decision_time_p | at most 1.6 ns | 0.880 ns | 1.373 ns | 0.657 ns | met |
+| decision_time_n | at most 1.6 ns | 0.452 ns | 0.750 ns | 0.329 ns | met |
+| buffer_phase_margin | at least 60 deg | 69.0 deg | 68.7 deg | 70.3 deg | met |
+| buffer_startup | at most 150 ns | 84.6 ns | 95.0 ns | 78.6 ns | met |
+| buffer_overshoot (own row) | at most 20 mV | 4.47 mV | 5.58 mV | 1.65 mV | met |
+| tail lines within 1% in the refbuf testbench (printed) | 20 ns planned | 15 ns | 15 ns | 10 ns | held |
+| vin_kick (own row) | at most 4.7 mV | 5.06 mV | 2.29 mV | 8.82 mV | open |
 | kick_errors (own row) | 0 | 0 | 0 | 0 | met |
 | latch_start_convert, latch_start_powerdown (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| buffer_phase_margin | at least 60 deg | 65.2 deg | 64.8 deg | 66.7 deg | met |
-| buffer_startup | at most 150 ns | 84.3 ns | 92.8 ns | 61.4 ns | met |
-| buffer_overshoot (own row) | at most 20 mV | 15.0 mV | 15.6 mV | 8.7 mV | met |
-| tail lines within 1% in the refbuf testbench (printed) | 20 ns planned | 40 ns | 45 ns | 35 ns | open |
-| powerdown_current (stretch) | at most 2 uA | 331 uA (analog 0.57, logic 330.5) | | | missed, gates nothing |
 | mux_ron (own row, array as load) | at most 1400 Ohm | 158 Ohm | 1251 Ohm | 72 Ohm | met |
-| mux_idle_error (own row) | at most 1.875 mV | 0.0015 mV | 0.00008 mV | 0.360 mV | met |
+| mux_idle_error (own row) | at most 1.875 mV | 0.0014 mV | 0.00007 mV | 0.359 mV | met |
+| powerdown_current (stretch, tt) | at most 2 uA | 331 uA (analog 0.59, logic 330.5) | 368 uA (printed) | 314 uA (printed) | missed, gates nothing |
 | logic_bench, logic_bench_checks, logic_reset | 0, at least 1, 0 | 0, 945, 0 | | | met |
 | testmode, enob, enob_stretch, model_agreement, flow rows | | not built | | | open |
 
-That CI run ended SIGNOFF FAIL on the three ramp rows alone, because both mismatch draws gave equal counts at tt and signoff refuses equal samples of a row with samples. The ramp deck now prints the macro's mean supply current over the counted samples beside the counts, and CI of commit eda1c2c passed in 5379 s. Since then the ptail copies hang on the reference diode and the buffer's Miller capacitor is 1.9 pF. The CI run of commit 66a7def (with slices that are out of the tree again, runs/slices/kick_clamp.md) read for the buffer a phase margin of 69.5, 69.0 and 70.8 deg, start-up in 84.3, 94.4 and 79.0 ns, an overshoot of 3.1, 4.5 and 0.6 mV, and the tail lines within 1% after 15, 15 and 10 ns at tt, ss_cold and ff_hot. That run went past CI's two hours and was not used for this table.
+The input capacitance of vin_int with the whole drawn array reads 1.27 and 1.21 pF at 0.30 and 0.80 V at tt, 1.23 and 1.18 pF at ss_cold and 1.37 and 1.31 pF at ff_hot (inmux bench, same run). The power at ff_hot is above 4.5 mW, but the specification states power at 1.2 V and 27 C, where the row holds. The main open row of the converter is the kick on vin_int, which the N preamplifiers near full scale cause at ff_hot. Output clamps met it in an earlier cut (runs/slices/kick_clamp.md), but they cost about 30% more simulation time a conversion cycle, which CI cannot spend today (runs/cpu/ci.md).
 
-The extracted P slice decides in 1.578 ns at ss_cold, 22 ps inside its limit. Its weak latch tail switch, which holds its offset at ff_hot, costs that speed, and the extracted wiring adds 0.6 ns to the schematic's 0.955 ns.
+The two kinds' preamplifiers lag the input by different amounts, so they sample a moving input at different moments. The lag bench (`signoff sim signoff/bagra.toml lag --corner CORNER`, no row) reads, on the extracted slices of commit e08d086:
 
-At the four crossings of the ranges (runs/crossings.md, decision, inmux and refbuf benches), every row of those benches holds. ss_cold with bcs passives first missed two own rows: the mux's idle-pin error read 230 mV, which came from a DC point of the testbench solved with the wrong path selected, and the buffer overshot by 23.9 mV, which the larger Miller capacitor mended (doc/failures.rst). The decision bench there ran on the slices before their output clamps, and neither the buffer at ff_hot_wcs nor the inmux testbench at the other three crossings was rerun after those changes.
+| Corner | P kind, tap 15 | N kind, tap 16 | Skew |
+|---|---|---|---|
+| tt | 3.01 ns | 1.54 ns | 1.47 ns |
+| ss_cold | 3.73 ns | 1.87 ns | 1.87 ns |
+| ff_hot | 2.70 ns | 1.45 ns | 1.25 ns |
 
-The input capacitance of vin_int with the whole array reads 1.14 and 1.08 pF at 0.30 and 0.80 V at tt, 1.08 and 1.04 pF at ss_cold and 1.26 and 1.22 pF at ff_hot (inmux bench). The main open row of the converter is the kick on vin_int, and the N preamplifier near full scale causes most of it at ff_hot. The ramp's CPU time and CI's time are in runs/cpu.
+An input falling at 1 LSB/ns near mid-scale therefore reads up to two codes high in codes 13 to 15 (runs/slices/lag.md).
 
-The drawn slices (extracted with Magic, capacitance only). DRC and LVS come from the same CI run. The decision times come from `signoff run` of signoff/slice_p.toml and signoff/slice_n.toml on the tree of commit f477050 (both SIGNOFF PASS), whose decision decks feed the input through the 1 kOhm source with the other slices' gate load and the taps through 1 kOhm:
+The drawn slices (extracted with Magic, capacitance only). DRC, LVS and the decision times come from `signoff run` of signoff/slice_p.toml and signoff/slice_n.toml in the same CI run (both SIGNOFF PASS), whose decision decks feed the input through the 1 kOhm source with the other slices' gate load and the taps through 1 kOhm:
 
 | Cell | Size | DRC | LVS | decision time tt, ss_cold, ff_hot (extracted) |
 |---|---|---|---|---|
-| bagra_slice_p | 39.6 x 126 um | clean | match | 1.046, 1.578, 0.774 ns |
+| bagra_slice_p | 39.6 x 126 um | clean | match | 0.896, 1.409, 0.663 ns |
 | bagra_slice_n | 39.6 x 126 um | clean | match | 0.430, 0.716, 0.307 ns |
 | bagra_ladder_tail, bagra_ladder_top | 79.2 x 87.6 um, 66 x 15.6 um | clean | match | |
 | bagra_slice_array | 1452 x 126 um | clean | match (1672 devices) | |
+
+The drawn P slice decides slowest at ss, 1.08 V and 125 C, in 1.482 ns, and the N slice in 0.742 ns at ss_cold with bcs passives (runs/crossings.md, four crossings of the ranges on Magic's netlist).
 
 ## Layout
 
@@ -80,21 +86,21 @@ scripts/layout draws every cell from the kit's PCells, made one at a time in KLa
 
 ## Running it
 
-Nothing needs to be set up by hand. Every make target first builds what it needs: a Python environment in build/venv (numpy, scipy, matplotlib, pytest and gdstk from PyPI), the gm/ID and delay tables, the logic's co-simulation image, its synthesised netlist and the drawn cells in build/gds. Run the whole converter at one corner (tt, ss_cold or ff_hot) with
+Nothing needs to be set up by hand. Every make target first builds what it needs: a Python environment in build/venv (numpy, scipy, matplotlib, pytest and gdstk from PyPI), the gm/ID and delay tables, the logic's co-simulation image, its synthesised netlist, the drawn cells in build/gds and the slices' reduced extraction in build/reduced. Run the whole converter at one corner (tt, ss_cold or ff_hot) with
 
 ```
 make sim CORNER=tt
 ```
 
-It wakes the macro at mid-code 29, steps the input down over every code from 31 to 0, prints the code errors, wake-up time, kick and power, and then lists every counted sample with its input, expected code and output code. The test command, which CI runs, is
+It wakes the macro at mid-code 29, steps the input down over every code from 31 to 0, prints the code errors, wake-up time, kick and power, and then lists every counted sample with its input, expected code and output code. The listing follows even when a row misses, and the target fails only when the simulation wrote no record. The test command, which CI runs, is
 
 ```
 make test
 ```
 
-It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator, the stimulus schedules, the rule script), the project's own LU.b and wide-metal measurement on every drawn cell (`make rules`), and then `signoff run` on signoff/bagra.toml, signoff/slice_p.toml and signoff/slice_n.toml. The first runs every bench of the converter at every corner of the specification and holds each figure to its limit. The other two check the drawn slices, the ladder ends and the abutted array with DRC and LVS, and judge each slice kind's decision time on its extraction. The target fails if any of the three does. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator, the stimulus schedules, the rule script, the reduced extraction, the run-time summary), the project's own LU.b and wide-metal measurement on every drawn cell (`make rules`), and then `signoff run` on signoff/bagra.toml, signoff/slice_p.toml and signoff/slice_n.toml. The first runs every bench of the converter at every corner of the specification, with the drawn slices extracted, and holds each figure to its limit. The other two check the drawn slices, the ladder ends and the abutted array with DRC and LVS, and judge each slice kind's decision time on its extraction. The target fails if any of the three does. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
-Other targets: `make layout` (the drawn cells, into build/gds), `make plots` (the layout plots in doc/), `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf), `make logic-bench` (the encoder's self-checking Icarus bench) and `make crossings` (the decision, inmux and refbuf benches at four crossings of the specification's ranges, record in runs/crossings.md). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
+Other targets: `make layout` (the drawn cells, into build/gds), `make plots` (the layout plots in doc/), `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf), `make logic-bench` (the encoder's self-checking Icarus bench) and `make crossings` (the decision, inmux and refbuf benches at four crossings of the specification's ranges, and the drawn slices' decision benches on Magic's netlist there, record in runs/crossings.md). `python3 scripts/cpu_shares.py build/signoff/bagra` sums ngspice's own CPU time of each bench of a sign-off run (records in runs/cpu). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
 
 ## Layout of the tree
 

@@ -39,3 +39,69 @@ later, when a slot came free, so the last ramp set the wall time. The converter'
 slices' schematics; with the extracted slices the same run would not fit in CI's two hours
 (extracted.md). The verdict was SIGNOFF FAIL on the ramp rows alone, which signoff refused
 because both draws gave equal counts at tt.
+
+## Extracted slices
+
+The converter's rows now simulate the drawn slices' reduced extraction, and the macro decks run
+at looser tolerances (cycle_cost.md). The per-bench figures below are the sums of ngspice's own
+time of each run (its netlist loading, expansion and parsing and its analysis time, as `rusage
+all` prints them at the end of each deck), from `python3 scripts/cpu_shares.py
+build/signoff/bagra build/signoff/slice_p build/signoff/slice_n` in the clone after the run.
+Magic, netgen, KLayout's DRC, the post steps and the build are not in them.
+
+`.ci/run` on a fresh clone of commit b585d2c, with HOME set to an empty folder and a copy of the
+shared folder beside the clone, on 2026-12-26: 3558 s of wall time on eight cores. Two other
+ngspice runs (ramp trials of cycle_cost.md) shared the machine for most of it. The verdict was
+SIGNOFF FAIL on bagra, because the refbuf deck stopped at ss_cold with a timestep too small at
+chgtol 1e-13, which left its three rows without a figure there. Every other failed row was on
+the open list, and slice_p and slice_n passed.
+
+| Bench | Runs | ngspice time | Share | Transient iterations |
+|---|---|---|---|---|
+| ramp | 6 | 221.8 min | 52% | 682,887 |
+| slice_offset | 120 | 68.9 min | 16% | 1,051,473 |
+| convert | 3 | 50.8 min | 12% | 161,694 |
+| kick | 3 | 33.3 min | 8% | 106,614 |
+| inmux | 3 | 15.8 min | 4% | 8,507 |
+| refbuf | 3 | 14.6 min | 3% | 54,565 |
+| powerdown | 3 | 8.3 min | 2% | 19,074 |
+| decision | 9 | 7.8 min | 2% | 153,289 |
+| fault slice_p_latch_clock: decision | 3 | 3.9 min | 1% | 96,873 |
+| all | 153 | 425.0 min | 100% | 2,334,976 |
+
+The next run, of commit 5d2ec7f (ramp and refbuf decks at chgtol 3e-14), had the machine to
+itself. Its converter configuration ended SIGNOFF FAIL after 2917 s of the spec check, because
+the ramp draw of sample 2 at tt stopped with a timestep too small, and the run was stopped by
+hand during the planted fault, so it has no wall time of its own. Its ngspice time was
+360.3 min, with the six ramps at 209.9 min (one of them stopped at 748 ns of 1445 ns), the
+offset runs at 44.5 min and the convert runs at 40.8 min. The same offset runs had read 68.9
+min in the loaded run above, so the figures of that run overstate the CPU time by about half.
+
+The run of commit 6fff73f, with the ramp deck back at its default tolerances, on a fresh clone
+with HOME set to an empty folder and the shared copy beside it, with the machine to itself:
+3475 s (57.9 min) of wall time on eight cores and 430 CPU-minutes, from the machine's own
+counters over the run (/proc/stat), which /usr/bin/time around `.ci/run` confirms (25,751 s of
+user and 64 s of system time). Verdicts: SIGNOFF OPEN on bagra (22 of 29 items, every failed
+one on the open list), SIGNOFF PASS on slice_p and slice_n, exit 0.
+
+| Bench | Runs | ngspice time | Share | Transient iterations |
+|---|---|---|---|---|
+| ramp | 6 | 296.7 min | 69% | 1,308,439 |
+| convert | 3 | 42.5 min | 10% | 161,694 |
+| slice_offset | 120 | 35.3 min | 8% | 1,051,473 |
+| kick | 3 | 21.3 min | 5% | 106,614 |
+| refbuf | 3 | 12.0 min | 3% | 49,675 |
+| inmux | 3 | 9.0 min | 2% | 8,507 |
+| decision (the converter's, slice_p's and slice_n's) | 9 | 4.6 min | 1% | 153,289 |
+| powerdown | 3 | 4.3 min | 1% | 19,074 |
+| fault slice_p_latch_clock: decision | 3 | 3.8 min | 1% | 96,873 |
+| all | 153 | 429.6 min | 100% | 2,955,638 |
+
+The six ramps started first and ran side by side for 50 to 60 minutes, and they set the wall
+time. Against the targets of 300 CPU-minutes and 45 minutes of wall time on eight cores, this
+run misses both, by 130 CPU-minutes and 13 minutes. The ramp is the reason. Its deck could not
+take the looser tolerances (cycle_cost.md), and each draw costs about 50 minutes of CPU, so the
+six draws alone take 297 CPU-minutes. Everything else came to about 130 CPU-minutes, against
+about 250 in the landing before. On a machine with two cores the same run would take about
+3.6 hours, beyond CI's two. The model, testmode and flow benches are still to come, and the
+output clamps (about 30% more for every macro deck) stay out until the ramp is cheaper.

@@ -83,7 +83,11 @@ same reduced extraction, sample 1 at tt).
 | v2 | chgtol 3e-14, abstol 1e-10, vntol 1e-5 | 0.25 | every code the same | 2978.62 | 148,902 | 2943 s |
 
 So the charge tolerance alone moves those two thresholds, and at 3e-14 every code stays with
-31% fewer iterations than before. The ramp deck takes v2.
+31% fewer iterations than before. In the CI run of commit 5d2ec7f, with v2 in the ramp deck,
+the draw of sample 2 at tt stopped at 748 ns with a timestep too small (trouble with node
+ibias, 1212 iterations at the last time point), where the same draw had run through at chgtol
+1e-13 in the CI run of commit b585d2c. The ramp deck therefore keeps the default step
+tolerances, and the ramp, which is more than half of CI's time, is no cheaper than before.
 
 ## The refbuf deck at ss_cold
 
@@ -102,7 +106,7 @@ at ss_cold on both the frozen and the present extraction, and at tt it read:
 | Newton iterations | 77,087 | 18,176 | 16,376 |
 
 The start-up moves by 0.3 ns of 84 ns, far inside a clock cycle, and the rest is unchanged, so
-the refbuf deck takes v2. A run at gear and 1e-4 with chgtol 1e-13 was stopped unfinished.
+the refbuf deck takes v2. It ran through at every corner in the CI run of commit 5d2ec7f. A run at gear and 1e-4 with chgtol 1e-13 was stopped unfinished.
 
 
 ## The inmux deck
@@ -111,3 +115,16 @@ The inmux deck's transient (a select edge, for the printed switch_ns alone) ran 
 print step, which capped its step there. At 100 ps it read the same on-resistance, idle-pin
 error and capacitances to every printed digit, switch_ns 7.402 against 7.408 ns, in 2,824
 transient iterations against 23,237 (363 s against 729 s, side by side).
+
+## Settings in the decks
+
+| Deck | Step settings | Newton iterations at tt against before |
+|---|---|---|
+| convert, kick, powerdown | trap, reltol 1e-3, chgtol 1e-13, abstol 1e-10, vntol 1e-5, 500 ps maximum step | 51%, 50%, 45% |
+| refbuf | trap, reltol 1e-3, chgtol 3e-14, abstol 1e-10, vntol 1e-5, 500 ps maximum step | 21% |
+| ramp | trap, reltol 1e-3, default step tolerances, 100 ps print step (unchanged) | 100% |
+| inmux | gear, reltol 1e-4, 100 ps print step in its transient | 12% of the transient's |
+| slice_offset, decision, lag | gear, reltol 1e-4 (unchanged) | 100% |
+
+A conversion cycle of the convert and kick decks costs half of what it did, and the ramp's does
+not, because no looser setting kept both its codes and its run to the end.

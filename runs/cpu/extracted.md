@@ -93,3 +93,12 @@ wiring adds about 0.7 mW of switching power at 1.32 V, and the power row (at mos
 corner) is missed. signoff/bagra.toml therefore still simulates the schematic slices, and the
 reduced extraction waits for a cut in the converter's power at ff_hot. The breakdown of that
 power by block was not run.
+
+## In the converter
+
+That reading was wrong. The locked power row names tt alone, so the 4.90 mW at ff_hot is
+printed and judges nothing, and signoff/bagra.toml now gives both slices their layout and
+their reduced extraction and the ladder ends their layout. Every converter row, the offset
+rows included, simulates the drawn array. In the CI run of commit b585d2c the converter read
+3.85 mW at tt (3.45 mW analog, 0.40 mW logic) and 4.77 mW at ff_hot, and the reduced
+extraction cost about as much simulation time as the schematic had (runs/cpu/ci.md).
