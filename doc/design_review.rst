@@ -196,7 +196,7 @@ The landing with the preamplified slices, the drawn array and its two analog con
    * - U6
      - The two kinds sample a moving input at different moments. Each P preamplifier output carries 33 kOhm against about 0.1 pF, a time constant of 3 to 4 ns, against 1.3 to 1.6 ns for the N kind, so on a falling input of about 1 LSB/ns codes 13 to 16 read up to two codes high. No row of the specification sees it.
      - costs margin
-     - The lag bench prints each kind's lag for a one-code step at taps 15 and 16 on the extracted slices: 3.01, 3.73 and 2.70 ns for the P kind and 1.54, 1.87 and 1.45 ns for the N kind at tt, ss_cold and ff_hot, a skew of 1.25 to 1.87 ns. The model and the datasheet take it once they are built (signoff/pending). Bringing the kinds together waits until the specification is built.
+     - The lag bench prints each kind's lag for a one-code step at taps 15 and 16 on the extracted slices of commit 00d88e2, with the P slice rewired: 3.02, 3.74 and 2.69 ns for the P kind and 1.54, 1.86 and 1.45 ns for the N kind at tt, ss_cold and ff_hot, a skew of 1.25 to 1.88 ns. The model and the datasheet take it once they are built (signoff/pending). Bringing the kinds together waits until the specification is built.
      - lag bench (printed, no row); runs/slices/lag.md
    * - U7
      - `make sim CORNER=tt` on a fresh clone stopped with make's error after the convert bench, because `signoff sim` exits non-zero when a row misses, so the listing of codes never printed.

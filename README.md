@@ -47,13 +47,13 @@ Every figure in this table comes from the CI run of commit 6fff73f (`.ci/run` on
 
 The input capacitance of vin_int with the whole drawn array reads 1.27 and 1.21 pF at 0.30 and 0.80 V at tt, 1.23 and 1.18 pF at ss_cold and 1.37 and 1.31 pF at ff_hot (inmux bench, same run). The power at ff_hot is above 4.5 mW, but the specification states power at 1.2 V and 27 C, where the row holds. The main open row of the converter is the kick on vin_int, which the N preamplifiers near full scale cause at ff_hot. Output clamps met it in an earlier cut (runs/slices/kick_clamp.md), but they cost about 30% more simulation time a conversion cycle, which CI cannot spend today (runs/cpu/ci.md).
 
-The two kinds' preamplifiers lag the input by different amounts, so they sample a moving input at different moments. The lag bench (`signoff sim signoff/bagra.toml lag --corner CORNER`, no row) reads, on the extracted slices of commit e08d086:
+The two kinds' preamplifiers lag the input by different amounts, so they sample a moving input at different moments. The lag bench (`signoff sim signoff/bagra.toml lag --corner CORNER`, no row) reads, on the extracted slices of commit 00d88e2:
 
 | Corner | P kind, tap 15 | N kind, tap 16 | Skew |
 |---|---|---|---|
-| tt | 3.01 ns | 1.54 ns | 1.47 ns |
-| ss_cold | 3.73 ns | 1.87 ns | 1.87 ns |
-| ff_hot | 2.70 ns | 1.45 ns | 1.25 ns |
+| tt | 3.02 ns | 1.54 ns | 1.48 ns |
+| ss_cold | 3.74 ns | 1.86 ns | 1.88 ns |
+| ff_hot | 2.69 ns | 1.45 ns | 1.25 ns |
 
 An input falling at 1 LSB/ns near mid-scale therefore reads up to two codes high in codes 13 to 15 (runs/slices/lag.md).
 

@@ -40,7 +40,8 @@ gives a readable figure.
 ## Results
 
 All figures come from the extracted slices (the reduced extraction of the drawn layout,
-build/reduced, from `make reduced`) of commit e08d086, made with
+build/reduced, from `make reduced`) of commit 00d88e2, after the P slice's latch-to-q path and
+the columns beside yp and ym were rewired, made with
 
     signoff sim signoff/bagra.toml lag --corner tt,ss_cold,ff_hot -j 2
 
@@ -49,15 +50,19 @@ with vin_int and the differential output of each kind's steps.
 
 | Corner | lag_p_ns | lag_n_ns | lag_skew_ns |
 |---|---|---|---|
-| tt | 3.01 | 1.54 | 1.47 |
-| ss_cold | 3.73 | 1.87 | 1.87 |
-| ff_hot | 2.70 | 1.45 | 1.25 |
+| tt | 3.02 | 1.54 | 1.48 |
+| ss_cold | 3.74 | 1.86 | 1.88 |
+| ff_hot | 2.69 | 1.45 | 1.25 |
 
 | Corner | P up / down | N up / down | P output step | N output step |
 |---|---|---|---|---|
-| tt | 2.99 / 3.01 ns | 1.53 / 1.54 ns | 112 mV | 106 mV |
-| ss_cold | 3.61 / 3.73 ns | 1.69 / 1.87 ns | 120 mV | 122 mV |
-| ff_hot | 2.70 / 2.67 ns | 1.45 / 1.43 ns | 85 mV | 89 mV |
+| tt | 2.99 / 3.02 ns | 1.52 / 1.54 ns | 112 mV | 106 mV |
+| ss_cold | 3.65 / 3.74 ns | 1.70 / 1.86 ns | 120 mV | 122 mV |
+| ff_hot | 2.69 / 2.68 ns | 1.45 / 1.43 ns | 85 mV | 89 mV |
+
+The same bench on the P slice as drawn before its rewiring (commit e08d086) read 3.01, 3.73
+and 2.70 ns for the P kind and 1.54, 1.87 and 1.45 ns for the N kind, so the rewiring moved
+each printed lag by 0.01 ns or less.
 
 The output steps are the preamplifiers' gain of 4.5 to 6.5 times the 18.75 mV step. These
 figures include the clock's kick and the drawn parasitics, so they do not compare directly
@@ -69,17 +74,17 @@ The lag common to both kinds only delays the moment that the converter samples. 
 the error, because the P slices see the input as it was lag_skew_ns earlier than the N slices
 see it. An input falling at 1 LSB/ns (a full-scale sine of about 10 MHz has that slope at
 mid-scale, where codes 15 and 16 meet) therefore reaches the P slices about 1.5 codes higher
-at tt (1.25 at ff_hot, 1.87 at ss_cold). The examples below are at tt, with the input given in
+at tt (1.25 at ff_hot, 1.88 at ss_cold). The examples below are at tt, with the input given in
 codes as the N slices see it (tap k at code k).
 
 | Input seen by the N slices | Input seen by the P slices | Code read | Code without skew |
 |---|---|---|---|
-| 16.5 | 17.97 | 16 | 16 |
-| 15.5 | 16.97 | 15 | 15 |
-| 14.5 | 15.97 | 15 | 14 |
-| 13.8 | 15.27 | 15 | 13 |
-| 13.2 | 14.67 | 14 | 13 |
-| 12.5 | 13.97 | 13 | 12 |
+| 16.5 | 17.98 | 16 | 16 |
+| 15.5 | 16.98 | 15 | 15 |
+| 14.5 | 15.98 | 15 | 14 |
+| 13.8 | 15.28 | 15 | 13 |
+| 13.2 | 14.68 | 14 | 13 |
+| 12.5 | 13.98 | 13 | 12 |
 
 The transition from 16 to 15 stays at tap 16, where the N slice of that tap falls. Below it
 each P slice stays high for too long, so code 15 holds from tap 16 down to about tap 13.5
