@@ -2,6 +2,8 @@ bagra inmux bench: on-resistance over the input span, the idle pin's error and t
 .include $ROOT/circuits/bagra_slice_array.spice
 * Run with: signoff sim signoff/bagra.toml inmux --corner ss_cold (and tt, ff_hot).
 * signoff supplies the models, the temperature and .param vdd of the corner.
+* KLU solver: the same figures as with Sparse, in less time (runs/cpu/cycle_cost.md).
+.option klu
 *
 * Figures:
 *   ron_max_ohm    largest small-signal resistance from either pin to out, 0.25 to 0.85 V

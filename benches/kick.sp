@@ -6,10 +6,7 @@ bagra kick: a quarter of a code either side of taps 30, 16 and 1, after the wake
 .include $ROOT/benches/kick_stimulus.inc
 
 .include $ROOT/benches/macro_running.inc
-
-* Charge, current and voltage tolerances ten times their defaults and a 500 ps step halve the
-* Newton iterations with the same codes (runs/cpu/cycle_cost.md).
-.option chgtol=1e-13 abstol=1e-10 vntol=1e-5
+.include $ROOT/benches/macro_steps.inc
 
 .control
 set num_threads=1

@@ -25,6 +25,3 @@ xload2 d2n d2 vbench 0 sg13g2_inv_1
 xload1 d1n d1 vbench 0 sg13g2_inv_1
 xload0 d0n d0 vbench 0 sg13g2_inv_1
 xloadscan scan_outn scan_out vbench 0 sg13g2_inv_1
-
-* macro runs: trapezoidal steps at the default relative tolerance, each deck's own step tolerances
-.option method=trap reltol=1e-3

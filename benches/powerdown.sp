@@ -33,10 +33,7 @@ xload1 d1n d1 vbench 0 sg13g2_inv_1
 xload0 d0n d0 vbench 0 sg13g2_inv_1
 xloadscan scan_outn scan_out vbench 0 sg13g2_inv_1
 
-* Macro runs: trapezoidal steps at the default relative tolerance. The charge, current and
-* voltage tolerances sit ten times above their defaults, and the step is capped at 500 ps in
-* the tran line, which halves the Newton iterations with the same codes (runs/cpu/cycle_cost.md).
-.option method=trap reltol=1e-3 chgtol=1e-13 abstol=1e-10 vntol=1e-5
+.include $ROOT/benches/macro_steps.inc
 
 .control
 set num_threads=1

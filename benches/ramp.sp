@@ -7,14 +7,16 @@ bagra ramp: 256 samples over exactly 32 LSB at 200 MS/s, after the wake-up
 
 .include $ROOT/benches/macro_running.inc
 
-* The ramp keeps the default step tolerances. At chgtol 1e-13, as in the convert and kick decks,
-* two of the 256 codes of a draw moved, and at 3e-14 one draw stopped with a timestep too small
-* (runs/cpu/cycle_cost.md).
+* Trapezoidal steps at the default relative tolerance, chgtol 3e-14, a 500 ps step in the tran
+* line and the KLU solver: every code of the draws compared stays as at the default tolerances
+* (runs/cpu/cycle_cost.md). At chgtol 1e-13 two of 256 codes moved, and at 3e-14 with the
+* convert deck's current and voltage tolerances one draw stopped with a timestep too small.
+.option method=trap reltol=1e-3 chgtol=3e-14 klu
 
 .control
 set num_threads=1
 save v(d4) v(d3) v(d2) v(d1) v(d0) i(vdd)
-tran 100p 1445n
+tran 100p 1445n 0 500p
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * The counts can come out equal in two mismatch draws, so an analog figure goes beside them:

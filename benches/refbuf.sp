@@ -75,10 +75,11 @@ xload29 t29 q29 vdda 0 sg13g2_inv_1
 xload30 t30 q30 vdda 0 sg13g2_inv_1
 xload31 t31 q31 vdda 0 sg13g2_inv_1
 
-* The array clocks through the wake-up, so this deck runs at looser step tolerances. They leave
-* the phase margin, start-up and overshoot as they were at gear and 1e-4 (runs/cpu/cycle_cost.md).
-* The convert deck's chgtol of 1e-13 stopped here at ss_cold with a timestep too small.
-.option method=trap reltol=1e-3 chgtol=3e-14 abstol=1e-10 vntol=1e-5
+* The array clocks through the wake-up, so this deck runs at looser step tolerances and with
+* the KLU solver. They leave the phase margin, start-up and overshoot as they were at gear and
+* 1e-4 (runs/cpu/cycle_cost.md). The convert deck's chgtol of 1e-13 stopped here at ss_cold
+* with a timestep too small.
+.option method=trap reltol=1e-3 chgtol=3e-14 abstol=1e-10 vntol=1e-5 klu
 
 .control
 set num_threads=1

@@ -1,5 +1,8 @@
 * bagra slice offset, P kind at tap 15 and N kind at tap 16, threshold by bisection
 
+* KLU solver: the same thresholds in every draw as with Sparse, in less time (runs/cpu/cycle_cost.md)
+.option klu
+
 * supplies and reference
 Vdd vdd 0 {vdd}
 Vref vrefp 0 {vref}

@@ -28,7 +28,7 @@ The macro ran at 19 s a clock cycle
    A first whole-converter run took 420 s for 22 cycles at tt, against the plan's estimate of 7 s a cycle. Nearly all of it was device evaluation (7 ms for each Newton iteration), and the 20 ps print step also capped the time step at 20 ps. The macro benches now print at 100 ps and run with trapezoidal integration at the default relative tolerance, which brought the same run to 6.7 s a cycle. The block benches keep gear at 1e-4.
 
 The tightest step settings stopped the macro
-   With chgtol at 1e-12 a 50-cycle cut of the ramp deck took 35% of the Newton iterations at tt, but the same setting with reltol 2e-3, or with the clock from a sine source, stopped with a timestep too small at 33 to 45 ns, and the refbuf deck with it stopped at 255 ns. A charge tolerance that large leaves the step unchecked until Newton fails at a clock edge. At 1e-13 the refbuf deck stopped the same way at ss_cold, and at 3e-14 one of the six ramp draws stopped at 748 ns (both in CI runs). The convert, kick and powerdown decks run at 1e-13, the refbuf deck at 3e-14, and the ramp keeps the default tolerances (runs/cpu/cycle_cost.md).
+   With chgtol at 1e-12 a 50-cycle cut of the ramp deck took 35% of the Newton iterations at tt, but the same setting with reltol 2e-3, or with the clock from a sine source, stopped with a timestep too small at 33 to 45 ns, and the refbuf deck with it stopped at 255 ns. A charge tolerance that large leaves the step unchecked until Newton fails at a clock edge. At 1e-13 the refbuf deck stopped the same way at ss_cold, and at 3e-14 with abstol 1e-10 and vntol 1e-5 one of the six ramp draws stopped at 748 ns (both in CI runs). That stop repeats at the same time point: with every node saved from 747 ns it came as the N slices' latches switched after a clock edge, with no node outside the rails, and the device that refused to converge was not found. The same draw at 3e-14 with the default current and voltage tolerances runs through. The convert, kick and powerdown decks run at 1e-13, the refbuf deck at 3e-14 with the looser current and voltage tolerances, and the ramp at 3e-14 with the default ones (runs/cpu/cycle_cost.md).
 
 The converter testbench stopped before its listing
    `make sim` ran the convert bench and then stopped with make's error, because `signoff sim` exits non-zero when a row misses (vin_kick at tt), so the listing of codes never printed. The target now goes on to the listing, which fails only when the run wrote no record.

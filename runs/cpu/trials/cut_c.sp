@@ -5,7 +5,7 @@ bagra ramp cut to 50 cycles after the wake-up, option trial c
 .include $ROOT/benches/bench_drivers.inc
 .include $ROOT/benches/ramp_stimulus.inc
 
-.include $ROOT/benches/macro_running.inc
+.include $ROOT/runs/cpu/trials/before/macro_running.inc
 .option chgtol=1e-12 abstol=1e-10 vntol=1e-5
 
 .control

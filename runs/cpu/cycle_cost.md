@@ -116,15 +116,106 @@ print step, which capped its step there. At 100 ps it read the same on-resistanc
 error and capacitances to every printed digit, switch_ns 7.402 against 7.408 ns, in 2,824
 transient iterations against 23,237 (363 s against 729 s, side by side).
 
+## The KLU solver
+
+ngspice here is built with KLU as well as its default Sparse solver, and `.option klu` selects
+it. Each deck below ran with its own step settings and `.option klu` added (runs/cpu/trials/
+*_klu.sp and ramp_k0.sp, configuration runs/cpu/trials/ramp.toml, on the slices' present
+reduced extraction), at tt, against the same deck with Sparse in the CI run of commit 6fff73f,
+which simulated the same extraction. Both sides ran with seven to ten ngspice runs sharing the
+eight cores, so the CPU times compare only roughly; the factor times and the iterations are
+the firmer measure.
+
+| Deck at tt | Time points, Sparse / KLU | Newton iterations, Sparse / KLU | Matrix factor time | ngspice CPU time | Figures |
+|---|---|---|---|---|---|
+| ramp, sample 1 (default tolerances) | 62,264 / 62,194 | 218,817 / 218,547 | 364 to 121 s | 2925 to 2735 s | every code the same |
+| convert | 12,556 / 12,556 | 52,333 / 52,346 | 116 to 25 s | 880 to 614 s | code_errors, wakeup_ns, vin_kick_mv and power_mw the same to every printed digit |
+| kick | 8,314 / 8,314 | 34,643 / 34,643 | 49 to 17 s | 421 to 413 s | kick_errors 0 |
+| powerdown | 1,708 / 1,708 | 5,986 / 5,986 | 9.5 to 3.4 s | 84 to 78 s | q_off_rail 0, idd_ua 331.12 |
+| refbuf | 3,326 / 3,330 | 15,778 / 15,789 | 31 to 8 s | 246 to 194 s | startup_ns 84.55 (84.55), overshoot_mv 4.469 (4.469), the rest the same |
+| inmux | | 2,835 / 2,835 | 23 to 7 s | 175 to 157 s | the same to eight digits |
+| slice_offset, 40 draws | | 347,166 / 347,166 | | 733 to 665 s | every draw's offset_p_mv and offset_n_mv the same |
+
+KLU takes the time points of Sparse to within a fraction of a percent and factors the matrix
+in a third to a quarter of the time. Device evaluation, which neither solver changes, is now
+90% of a macro deck's time. Every deck above takes KLU. The decision and lag benches and the
+slices' own decision decks were not compared and stay on Sparse. KLU is not for .noise (the
+toolchain notes), and no deck here runs one.
+
+The refbuf and convert decks with KLU ran at ss_cold and ff_hot as well (`signoff sim
+signoff/bagra.toml refbuf convert kick powerdown --corner ss_cold,ff_hot -j 3`), and read
+the same figures as the CI run of commit 6fff73f: the refbuf deck at ss_cold went through with
+17,726 iterations against 18,298, start-up 94.986 ns against 94.989 ns and overshoot 5.585 mV
+against 5.582 mV.
+
+## Why trtol changed nothing
+
+Every macro deck co-simulates the logic through XSPICE (d_cosim with adc and dac bridges),
+and ngspice then lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for
+xspice 'A' devices" in every run log) unless the control variable xtrtol is set. The option
+`trtol=14` of trials h and j was overridden in the same way, which is why they ran the same
+time points as c and a. The truncation error is therefore held seven times tighter than in a
+plain analog run, and chgtol is the knob that loosens it. xtrtol was not tried.
+
+## The ramp at chgtol 3e-14 with the default current and voltage tolerances
+
+The CI runs of commits 5d2ec7f (ramp at v2, chgtol 3e-14 with abstol 1e-10 and vntol 1e-5)
+and 6fff73f (ramp at the default tolerances) simulated the same extraction, so they compare
+draw by draw. Five of v2's six draws kept every one of their 256 codes at all three corners,
+at 68 to 70% of the iterations. The sixth, sample 2 at tt, stopped at 748.004 ns.
+
+That stop repeats exactly: the v2 deck with KLU (trial k2) stopped at the same time, and a copy
+that saved every node from 747 ns (ramp_k2dbg.sp) shows what the circuit was doing there. The
+last accepted point lies 0.50 ns after the clock's rising edge at the pin, as clkp reaches
+0.89 V. The sixteen N slices' latches switch at 16 V/ns there, no node is outside the rails,
+and no input of the logic's bridges is near its threshold. The step then fell from 34 ps to
+6e-22 s without a converged point. We did not find the device that refused to converge.
+
+Trial k3 keeps chgtol 3e-14, the 500 ps step and KLU, and leaves abstol and vntol at their
+defaults, so Newton converges as tightly as in the default deck:
+
+| Draw | Deck | dnl_max_lsb | Codes against the default deck | Newton iterations | ngspice CPU time |
+|---|---|---|---|---|---|
+| tt, sample 1 | default (CI of 6fff73f) | 0.25 | | 218,817 | 2925 s |
+| tt, sample 1 | k2: v2 with KLU | 0.25 | every code the same | 152,037 | 1784 s |
+| tt, sample 1 | k3 | 0.25 | every code the same | 155,665 | 1823 s |
+| tt, sample 2 | default (CI of 6fff73f) | 0.125 | | 217,708 | 2919 s |
+| tt, sample 2 | k2: v2 with KLU | | stopped at 748.004 ns, as v2 | | |
+| tt, sample 2 | k3 | 0.125 | every code the same | 158,133 | 1893 s |
+| ss_cold, sample 1 | default (CI of 6fff73f) / k3 | 0.25 / 0.25 | every code the same | 222,566 / 153,452 | 3173 / 2073 s |
+| ss_cold, sample 2 | default (CI of 6fff73f) / k3 | 0.25 / 0.25 | every code the same | 221,704 / 156,928 | 3080 / 2189 s |
+| ff_hot, sample 1 | default (CI of 6fff73f) / k3 | 0.375 / 0.375 | every code the same | 213,967 / 149,866 | 2872 / 2063 s |
+| ff_hot, sample 2 | default (CI of 6fff73f) / k3 | 0.25 / 0.25 | every code the same | 213,677 / 150,379 | 2835 / 2091 s |
+
+The draws at ss_cold and ff_hot ran as benches/ramp.sp with k3's settings (`signoff sim
+signoff/bagra.toml ramp --corner ss_cold,ff_hot --samples 2 -j 4`), four side by side with
+three to four other ngspice runs. So k3 keeps all 1,536 codes of the six draws that CI makes,
+and every draw runs through, at 69 to 71% of the iterations and 62 to 74% of the CPU time.
+
+Trial k5 is k3 at chgtol 5e-14 (runs/cpu/trials/ramp_k5.sp), at tt:
+
+| Draw | dnl_max_lsb | Codes against the default deck | Newton iterations | ngspice CPU time |
+|---|---|---|---|---|
+| tt, sample 1 | 0.375 | sample 191 one code higher (24 against 23), as at 1e-13 | 137,462 | 2049 s |
+| tt, sample 2 | 0.125 | one code different | 134,932 | 1972 s |
+
+So 5e-14 moves a code in each draw, and its ss_cold and ff_hot draws were not run. The ramp
+deck takes k3. A ramp draw then costs 69 to 71% of the iterations of the default deck and, with
+KLU, 62 to 74% of its CPU time. That misses half. The charge tolerance is what cuts the
+iterations, and every value above 3e-14 that was tried moved codes: one a draw at 5e-14, two
+in sample 1 at 1e-13, which halves the iterations.
+
 ## Settings in the decks
 
-| Deck | Step settings | Newton iterations at tt against before |
-|---|---|---|
-| convert, kick, powerdown | trap, reltol 1e-3, chgtol 1e-13, abstol 1e-10, vntol 1e-5, 500 ps maximum step | 51%, 50%, 45% |
-| refbuf | trap, reltol 1e-3, chgtol 3e-14, abstol 1e-10, vntol 1e-5, 500 ps maximum step | 21% |
-| ramp | trap, reltol 1e-3, default step tolerances, 100 ps print step (unchanged) | 100% |
-| inmux | gear, reltol 1e-4, 100 ps print step in its transient | 12% of the transient's |
-| slice_offset, decision, lag | gear, reltol 1e-4 (unchanged) | 100% |
+| Deck | Step settings | Newton iterations at tt against before | Solver |
+|---|---|---|---|
+| convert, kick, powerdown | trap, reltol 1e-3, chgtol 1e-13, abstol 1e-10, vntol 1e-5, 500 ps maximum step (benches/macro_steps.inc) | 51%, 50%, 45% | KLU |
+| refbuf | trap, reltol 1e-3, chgtol 3e-14, abstol 1e-10, vntol 1e-5, 500 ps maximum step | 21% | KLU |
+| ramp | trap, reltol 1e-3, chgtol 3e-14, 500 ps maximum step | 71% | KLU |
+| inmux | gear, reltol 1e-4, 100 ps print step in its transient | 12% of the transient's | KLU |
+| slice_offset | gear, reltol 1e-4 (unchanged) | 100% | KLU |
+| decision, lag | gear, reltol 1e-4 (unchanged) | 100% | Sparse |
 
-A conversion cycle of the convert and kick decks costs half of what it did, and the ramp's does
-not, because no looser setting kept both its codes and its run to the end.
+A conversion cycle of the convert and kick decks costs half of what it did before these
+trials, or less. The ramp's costs 62 to 74% of its CPU time, because no looser charge tolerance
+kept its codes.
