@@ -19,7 +19,7 @@ The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/s
 
 ## Results
 
-Every figure in this table comes from the CI run of commit 6fff73f (`.ci/run` on a clean clone with an empty HOME and the lock beside it, 2026-12-26, 3475 s and 430 CPU-minutes on eight cores, SIGNOFF OPEN on bagra and SIGNOFF PASS on slice_p and slice_n), from `signoff run signoff/bagra.toml`. The slices and the ladder ends are simulated from their extraction (the slices' reduced extraction, the ladder ends' Magic netlist), and the bias block, the buffer, the mux, the clock driver and the kit cells from their schematics, so every row below sees the drawn array. signoff's own table calls these rows "met on the schematic" because some blocks are still schematics. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
+Every figure in this table comes from the CI run of commit 511624f (`.ci/run` on a clean clone with an empty HOME and the lock beside it, 2026-12-26, 3350 s and 392 CPU-minutes on eight cores, SIGNOFF OPEN on bagra and SIGNOFF PASS on slice_p and slice_n), from `signoff run signoff/bagra.toml`. The slices and the ladder ends are simulated from their extraction (the slices' reduced extraction, the ladder ends' Magic netlist), and the bias block, the buffer, the mux, the clock driver and the kit cells from their schematics, so every row below sees the drawn array. signoff's own table calls these rows "met on the schematic" because some blocks are still schematics. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure in this table comes from the CI run of commit 6fff73f (`.ci/run` on
 | decision_time_n | at most 1.6 ns | 0.452 ns | 0.750 ns | 0.329 ns | met |
 | buffer_phase_margin | at least 60 deg | 69.0 deg | 68.7 deg | 70.3 deg | met |
 | buffer_startup | at most 150 ns | 84.6 ns | 95.0 ns | 78.6 ns | met |
-| buffer_overshoot (own row) | at most 20 mV | 4.47 mV | 5.58 mV | 1.65 mV | met |
+| buffer_overshoot (own row) | at most 20 mV | 4.47 mV | 5.59 mV | 1.65 mV | met |
 | tail lines within 1% in the refbuf testbench (printed) | 20 ns planned | 15 ns | 15 ns | 10 ns | held |
 | vin_kick (own row) | at most 4.7 mV | 5.06 mV | 2.29 mV | 8.82 mV | open |
 | kick_errors (own row) | 0 | 0 | 0 | 0 | met |

@@ -105,3 +105,50 @@ six draws alone take 297 CPU-minutes. Everything else came to about 130 CPU-minu
 about 250 in the landing before. On a machine with two cores the same run would take about
 3.6 hours, beyond CI's two. The model, testmode and flow benches are still to come, and the
 output clamps (about 30% more for every macro deck) stay out until the ramp is cheaper.
+
+## Ramp at chgtol 3e-14 and the KLU solver
+
+The run of commit 511624f (the ramp at chgtol 3e-14 with a 500 ps step, KLU in the macro,
+refbuf, inmux and offset decks, cycle_cost.md), on a fresh clone with HOME set to an empty
+folder and the shared copy beside it, with the machine to itself: 3350 s (55.8 min) of wall
+time on eight cores and 392 CPU-minutes from the machine's counters (/proc/stat, 389.5 min of
+user and 2.1 of system time; /usr/bin/time around `.ci/run` gives 23,355 s of user time).
+Verdicts: SIGNOFF OPEN on bagra (22 of 29 items, every failed one on the open list), SIGNOFF
+PASS on slice_p and slice_n, exit 0. Every code of the six ramp draws and every offset draw
+read the same as in the run of commit 6fff73f, and every other printed figure agreed to four
+digits or better, except the ramp's mean supply current (within 0.1%) and, at ss_cold, the
+buffer's overshoot (5.585 against 5.582 mV), its dip at the decision instant (0.0123 against
+0.0121 mV) and the mux's idle-pin error (7.2167e-5 against 7.2178e-5 mV).
+
+| Bench | Runs | ngspice time | Share | Transient iterations | Iterations in the run of 6fff73f |
+|---|---|---|---|---|---|
+| ramp | 6 | 233.7 min | 60% | 924,423 | 1,308,439 |
+| slice_offset | 120 | 44.2 min | 11% | 1,051,468 | 1,051,473 |
+| convert | 3 | 39.3 min | 10% | 161,695 | 161,694 |
+| kick | 3 | 30.3 min | 8% | 106,619 | 106,614 |
+| refbuf | 3 | 13.1 min | 3% | 49,114 | 49,675 |
+| inmux | 3 | 10.6 min | 3% | 8,507 | 8,507 |
+| decision (the converter's, slice_p's and slice_n's) | 9 | 6.8 min | 2% | 153,289 | 153,289 |
+| fault slice_p_latch_clock: decision | 3 | 6.1 min | 2% | 96,873 | 96,873 |
+| powerdown | 3 | 5.7 min | 1% | 19,074 | 19,074 |
+| all | 153 | 389.7 min | 100% | 2,571,062 | 2,955,638 |
+
+The ramp's iterations fell by 29% and every other bench ran the same iterations, yet each
+iteration cost more CPU time than in the run of 6fff73f. The decision bench, whose deck did not
+change, took 6.8 against 4.6 minutes, and the kick deck, whose iterations are equal to the
+last, spent 521 s in device evaluation at tt against 343 s. Run alone on the idle machine
+after CI, the decision bench at tt took 122.8 s of analysis against 88.2 s in the loaded run of
+6fff73f. So the machine evaluated devices about 1.4 times more slowly during this run than during
+that one, and CPU-minutes from different days compare only roughly; the iterations are the
+firmer measure. Scaled by the decision bench's 1.48, this run's ngspice time would have been
+about 265 minutes on the machine of that run.
+
+Against the targets of 300 CPU-minutes and 45 minutes of wall time on eight cores, this run
+misses both as measured: 392 CPU-minutes and 55.8 minutes. The ramp is still the largest
+part, 234 CPU-minutes, because no charge tolerance looser than 3e-14 kept its codes
+(cycle_cost.md). The six ramps started first and ran for 37 to 40 minutes side by side. The
+kick bench, whose rows come after the locked rows, started only after the 120 offset runs,
+when the ramps had ended, and its 10 minutes, the planted fault and the slices' own runs set
+the last quarter of an hour. On a machine with two cores the same run would take about 3.3
+hours, beyond CI's two. The model, testmode and flow benches are still to come, and the
+output clamps (about 30% more for every macro deck) stay out.
