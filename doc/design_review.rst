@@ -176,7 +176,7 @@ The landing with the preamplified slices, the drawn array and its two analog con
    * - U2
      - CI could not hold the rest of the specification. The converter's transients took 91% of its 600 CPU-minutes, the output clamps that met vin_kick pushed it past two hours, and the model, testmode and flow benches were still to come.
      - blocks the specification
-     - The convert, kick and powerdown decks run at chgtol 1e-13, abstol 1e-10 and vntol 1e-5 with a 500 ps maximum step, which halves their Newton iterations with the same figures. The same setting moved two of the 256 codes of a ramp draw, and 5e-14 one code in each of the two draws at tt. The ramp runs at chgtol 3e-14 with a 500 ps step and the default current and voltage tolerances, which keeps every code of its six draws at 69 to 71% of the iterations; with the looser current and voltage tolerances as well, one draw stopped with a timestep too small. The refbuf deck runs at chgtol 3e-14, which cuts its iterations by 79% with the same figures. The inmux deck's transient runs at a 100 ps step. The macro, refbuf, inmux and offset decks use the KLU solver, which takes Sparse's time points and factors the matrix in a third of the time. Each setting was kept only where the whole bench gave the same figures at tt, and the ramp's at all three corners. The ramp rows come first in the locked limits and the own rows are ordered longest bench first. CI still spends more than its 300 CPU-minute target: 392 CPU-minutes and 55.8 minutes in the run of commit 511624f, on a machine that evaluated devices about 1.4 times more slowly than in the run before (runs/cpu/ci.md).
+     - The convert, kick and powerdown decks run at chgtol 1e-13, abstol 1e-10 and vntol 1e-5 with a 500 ps maximum step, which halves their Newton iterations with the same figures. The same setting moved two of the 256 codes of a ramp draw, and 5e-14 one code in each of the two draws at tt. The ramp runs at chgtol 3e-14 with a 500 ps step and the default current and voltage tolerances, which keeps every code of its six draws at 69 to 71% of the iterations; with the looser current and voltage tolerances as well, one draw stopped with a timestep too small. The refbuf deck runs at chgtol 3e-14, which cuts its iterations by 79% with the same figures. The inmux deck's transient runs at a 100 ps step. The macro, refbuf, inmux and offset decks use the KLU solver, which takes Sparse's time points and factors the matrix in a fifth to a third of the time. Each setting was kept only where the whole bench gave the same figures at tt, and the ramp's at all three corners. The ramp rows come first in the locked limits and the own rows are ordered longest bench first. CI still spends more than its 300 CPU-minute target: 392 CPU-minutes and 55.8 minutes in the run of commit 511624f, on a machine that evaluated devices about 1.4 times more slowly than in the run before (runs/cpu/ci.md).
      - runs/cpu/cycle_cost.md; runs/cpu/ci.md
    * - U3
      - vin_int was kicked by 6.6, 2.3 and 11.8 mV (tt, ss_cold, ff_hot) inside the decision window without the output clamps. The ramp rows held, but the kick is a threshold shift that depends on the input level.

@@ -133,20 +133,21 @@ the firmer measure.
 | kick | 8,314 / 8,314 | 34,643 / 34,643 | 49 to 17 s | 421 to 413 s | kick_errors 0 |
 | powerdown | 1,708 / 1,708 | 5,986 / 5,986 | 9.5 to 3.4 s | 84 to 78 s | q_off_rail 0, idd_ua 331.12 |
 | refbuf | 3,326 / 3,330 | 15,778 / 15,789 | 31 to 8 s | 246 to 194 s | startup_ns 84.55 (84.55), overshoot_mv 4.469 (4.469), the rest the same |
-| inmux | | 2,835 / 2,835 | 23 to 7 s | 175 to 157 s | the same to eight digits |
+| inmux | | 2,835 / 2,835 | 23 to 7 s | 175 to 157 s | switch_ns the same, on-resistance and capacitances the same to eight digits, idle_error_mv 0.0013936 (0.0013936) |
 | slice_offset, 40 draws | | 347,166 / 347,166 | | 733 to 665 s | every draw's offset_p_mv and offset_n_mv the same |
 
 KLU takes the time points of Sparse to within a fraction of a percent and factors the matrix
-in a third to a quarter of the time. Device evaluation, which neither solver changes, is now
+in a fifth to a third of the time. Device evaluation, which neither solver changes, is now
 90% of a macro deck's time. Every deck above takes KLU. The decision and lag benches and the
-slices' own decision decks were not compared and stay on Sparse. KLU is not for .noise (the
-toolchain notes), and no deck here runs one.
+slices' own decision decks were not compared and stay on Sparse. No deck above runs a .noise
+analysis, where KLU is known to fail on this machine.
 
-The refbuf and convert decks with KLU ran at ss_cold and ff_hot as well (`signoff sim
-signoff/bagra.toml refbuf convert kick powerdown --corner ss_cold,ff_hot -j 3`), and read
-the same figures as the CI run of commit 6fff73f: the refbuf deck at ss_cold went through with
-17,726 iterations against 18,298, start-up 94.986 ns against 94.989 ns and overshoot 5.585 mV
-against 5.582 mV.
+The refbuf, convert, kick and powerdown decks with KLU ran at ss_cold and ff_hot as well
+(`signoff sim signoff/bagra.toml refbuf convert kick powerdown --corner ss_cold,ff_hot -j 3`).
+The convert, kick and powerdown decks read every figure as in the CI run of commit 6fff73f,
+with the same iterations or within 14. The refbuf deck at ss_cold went through with 17,726
+iterations against 18,298, start-up 94.986 ns against 94.989 ns and overshoot 5.585 mV
+against 5.582 mV, and at ff_hot it read the same.
 
 ## Why trtol changed nothing
 
