@@ -119,10 +119,12 @@ transient iterations against 23,237 (363 s against 729 s, side by side).
 ## The KLU solver
 
 ngspice here is built with KLU as well as its default Sparse solver, and `.option klu` selects
-it. Each deck below ran with its own step settings and `.option klu` added (runs/cpu/trials/
-*_klu.sp and ramp_k0.sp, configuration runs/cpu/trials/ramp.toml, on the slices' present
-reduced extraction), at tt, against the same deck with Sparse in the CI run of commit 6fff73f,
-which simulated the same extraction. Both sides ran with seven to ten ngspice runs sharing the
+it. Each deck below ran with its own step settings and `.option klu` added, at tt, on the
+slices' present reduced extraction, against the same deck with Sparse in the CI run of commit
+6fff73f, which simulated the same extraction. The ramp's is runs/cpu/trials/ramp_k0.sp
+(configuration runs/cpu/trials/ramp.toml); the others are the decks as they now stand in
+benches/, which differ from the runs only in their comments (`signoff sim signoff/bagra.toml
+BENCH --corner tt`). Both sides ran with seven to ten ngspice runs sharing the
 eight cores, so the CPU times compare only roughly; the factor times and the iterations are
 the firmer measure.
 
@@ -172,8 +174,9 @@ last accepted point lies 0.50 ns after the clock's rising edge at the pin, as cl
 and no input of the logic's bridges is near its threshold. The step then fell from 34 ps to
 6e-22 s without a converged point. We did not find the device that refused to converge.
 
-Trial k3 keeps chgtol 3e-14, the 500 ps step and KLU, and leaves abstol and vntol at their
-defaults, so Newton converges as tightly as in the default deck:
+Trial k3, the deck now in benches/ramp.sp, keeps chgtol 3e-14, the 500 ps step and KLU, and
+leaves abstol and vntol at their defaults, so Newton converges as tightly as in the default
+deck:
 
 | Draw | Deck | dnl_max_lsb | Codes against the default deck | Newton iterations | ngspice CPU time |
 |---|---|---|---|---|---|
