@@ -10,9 +10,11 @@ export TMPDIR := /tmp
 # the post steps that signoff starts call python3, so the project's environment goes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_encoder.sv
+RTL_LOGIC := rtl/bagra_logic.sv rtl/bagra_testmode.sv rtl/bagra_encoder.sv
+# the kit's clock gate, read where it lies
+KIT_VERILOG := $(addprefix -l $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/,sg13g2_stdcell.v sg13g2_udp.v)
 
-.PHONY: all build venv tables logic synth layout reduced rules plots size-refbuf logic-bench test signoff sim crossings clean
+.PHONY: all build venv tables logic synth layout reduced rules plots datasheet-plots size-refbuf logic-bench flow-bench test signoff sim crossings clean
 
 all: build
 
@@ -38,7 +40,7 @@ logic: build/logic/bagra_cosim.vvp
 # the wrapper goes first, so its timescale carries to the modules after it
 build/logic/bagra_cosim.vvp: rtl/bagra_cosim.sv $(RTL_LOGIC)
 	mkdir -p $(@D)
-	iverilog -g2012 -Wall -Wno-timescale -o $@ -s bagra_cosim $^
+	iverilog -g2012 -Wall -Wno-timescale -o $@ -s bagra_cosim $^ $(KIT_VERILOG)
 
 synth: build/synth/bagra_logic.v
 
@@ -48,8 +50,12 @@ build/synth/bagra_logic.v: scripts/synth_logic.tcl $(RTL_LOGIC)
 
 logic-bench:
 	mkdir -p build/logic
-	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb.vvp -s tb_bagra_logic tests/logic/tb_bagra_logic.sv $(RTL_LOGIC)
+	iverilog -g2012 -Wall -Wno-timescale -o build/logic/tb.vvp -s tb_bagra_logic tests/logic/tb_bagra_logic.sv $(RTL_LOGIC) $(KIT_VERILOG)
 	vvp -n build/logic/tb.vvp
+
+# stock OpenROAD flow of the logic in build/flow, then route violations and slack at the slow and fast corners
+flow-bench:
+	scripts/flow/run.sh $(RTL_LOGIC)
 
 # drawn cells from the kit's PCells, one at a time in KLayout, and the project's own rule script
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -82,6 +88,13 @@ rules: layout
 # the layout plots in doc/
 plots: layout
 	$(KLAYOUT_PYTHON) scripts/layout/plot.py
+
+# the datasheet's plots from the run folders of a sign-off run
+RUN ?= build/signoff/bagra
+datasheet-plots: venv
+	$(PYTHON) scripts/datasheet_plots.py --ramp $(RUN)/spec/ramp/tt_sample_1 \
+		--convert $(RUN)/spec/convert/tt $(RUN)/spec/convert/ss_cold $(RUN)/spec/convert/ff_hot \
+		--model $(RUN)/spec/model/tt_sample_1 --out doc
 
 # particle-swarm sizing of the reference buffer, record in runs/size_refbuf
 size-refbuf: venv tables

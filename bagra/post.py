@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bagra import measure, stimulus
+from bagra import measure, model, model_bench, stimulus
 from bagra.measure import RecordError
 from bagra.spice import ROOT, SpiceError, figures
 
@@ -87,14 +87,16 @@ def kick(wave, edges):
     return worst * 1e3
 
 
-def logic_power_mw(vcd):
-    """Power of the synthesised logic from OpenSTA with the run's own VCD."""
+def logic_power_mw(vcd, start):
+    """Power of the synthesised logic from OpenSTA with the run's own VCD, from start (s) on,
+    the start of the bench's own supply-current average."""
     script = ROOT / "scripts" / "logic_power.tcl"
     netlist = ROOT / "build" / "synth" / "bagra_logic.v"
     for needed in (script, netlist, Path(vcd)):
         if not Path(needed).exists():
             raise RecordError(f"{needed} is missing")
-    env = dict(os.environ, BAGRA_VCD=str(vcd), BAGRA_NETLIST=str(netlist))
+    env = dict(os.environ, BAGRA_VCD=str(vcd), BAGRA_NETLIST=str(netlist),
+               BAGRA_VCD_START=f"{start:.6g}")
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, env=env, timeout=600, cwd=ROOT)
     (folder() / "logic_power.log").write_text(result.stdout + result.stderr)
@@ -141,7 +143,7 @@ def convert():
     kick_mv = max(kick(wave, hold[-4:]), kick(wave, staircase_one))
 
     analog = run_log_figure("power_analog_mw")
-    logic = logic_power_mw(folder() / "bagra_logic.vcd")
+    logic = logic_power_mw(folder() / "bagra_logic.vcd", 220e-9)
     print(f"code_errors = {errors}")
 
     # A wake-up that the extractor refuses leaves wakeup_ns unprinted, so its row reads as
@@ -152,11 +154,24 @@ def convert():
         print(f"settled_code = {settled}")
         print(f"wakeup_ns = {wake * 1e9:.3f}")
     except RecordError as error:
+        wake = None
         print(f"wake-up not measured: {error}; codes after enable: "
               f"{' '.join(str(code) for code in hold_codes[:16])}", file=sys.stderr)
+    if wake is not None:
+        print(f"energy_wake_pj = {wake_energy(t_enable, wake, vdd) * 1e12:.2f}")
     print(f"vin_kick_mv = {kick_mv:.3f}")
     print(f"power_logic_mw = {logic:.4f}")
     print(f"power_mw = {analog + logic:.4f}")
+    print(f"energy_conversion_pj = {(analog + logic) * 1e-3 / 200e6 * 1e12:.3f}")
+
+
+def wake_energy(t_enable, wake, vdd):
+    """Supply energy of the macro from enable to the first settled code."""
+    record = read_wave(folder() / "wake.txt", ["vrefp", "idd"])
+    inside = (record["time"] >= t_enable) & (record["time"] <= t_enable + wake)
+    if np.count_nonzero(inside) < 2:
+        raise RecordError("no points in the wake-up")
+    return float(-np.trapezoid(record["idd"][inside], record["time"][inside]) * vdd)
 
 
 def ramp():
@@ -169,6 +184,20 @@ def ramp():
     print(f"dnl_max_lsb = {result['dnl_max_lsb']:.4f}")
     print(f"missing_codes = {result['missing_codes']}")
     print(f"nonmonotonic_steps = {result['nonmonotonic_steps']}")
+
+    # The model with this draw's deviations, on the same samples. The specification compares
+    # the two at the typical corner only, so the model's block runs are spent there alone.
+    if os.environ.get("SIGNOFF_CORNER") != "tt":
+        return
+    draw = model_bench.read_draw(run_log())
+    params, _, _ = model_bench.parameters(folder() / "model", draw=draw)
+    inputs = measure.ramp_inputs()
+    slope = (inputs[-1] - inputs[0]) / ((len(inputs) - 1) * stimulus.PERIOD)
+    predicted = model.ramp_codes(params, inputs, slope)
+    np.savetxt(folder() / "model_codes.txt", predicted, fmt="%d")
+    model_result = measure.ramp_figures(predicted)
+    print(f"model_dnl_max_lsb = {model_result['dnl_max_lsb']:.4f}")
+    print(f"model_dnl_error_lsb = {measure.dnl_error(codes, predicted):.4f}")
 
 
 def kick_bench():
@@ -184,7 +213,7 @@ def kick_bench():
 
 def powerdown():
     analog = run_log_figure("idd_analog_ua")
-    logic = logic_power_mw(folder() / "bagra_logic.vcd")
+    logic = logic_power_mw(folder() / "bagra_logic.vcd", 100e-9)
     logic_ua = logic * 1e-3 / supply() * 1e6
     print(f"idd_logic_ua = {logic_ua:.4f}")
     print(f"idd_ua = {analog + logic_ua:.4f}")

@@ -23,3 +23,10 @@ xstage out vbench vbench 0 sg13g2_inv_1
 .subckt bench_high out vbench
 xstage out 0 vbench 0 sg13g2_inv_1
 .ends bench_high
+
+* a clock of any period at the pin, first rising at about the time given
+.subckt bench_pulse out vbench delay=0 period=40n
+vpulse raw 0 pulse(0 {vdd} {delay} 200p 200p {period/2-200p} {period})
+xstage1 mid raw vbench 0 sg13g2_inv_2
+xstage2 out mid vbench 0 sg13g2_inv_2
+.ends bench_pulse

@@ -20,7 +20,7 @@ rforce vforce 0 1k
 * clock, enable and control pins through kit drivers
 xclock clk vbench bench_clock
 xenable en vbench bench_step delay=20n
-xreset rst_n vbench bench_step delay=2n
+xreset rst_n vbench bench_step delay=12n
 xtestmode test_mode vbench bench_low
 xstart test_start vbench bench_low
 xscanclk scan_clk vbench bench_low
@@ -41,7 +41,7 @@ xloadscan scan_outn scan_out vbench 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int) v(en) i(vdd)
+save v(vdd) v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int) v(en) v(xadc.vrefp) i(vdd)
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   save v(xadc.q$k)
 end
@@ -66,6 +66,7 @@ let power_analog_mw = -iavg * vsup * 1e3
 print power_analog_mw
 
 wrdata wave.txt v(d4) v(d3) v(d2) v(d1) v(d0) v(source) v(xadc.vin_int) v(en)
+wrdata wake.txt v(xadc.vrefp) i(vdd)
 rusage all
 .endc
 .end

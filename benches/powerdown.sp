@@ -17,7 +17,7 @@ rforce vforce 0 1k
 
 xclock clk vbench bench_clock
 xenable en vbench bench_low
-xreset rst_n vbench bench_step delay=2n
+xreset rst_n vbench bench_step delay=12n
 xtestmode test_mode vbench bench_low
 xstart test_start vbench bench_low
 xscanclk scan_clk vbench bench_low

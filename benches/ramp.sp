@@ -26,4 +26,6 @@ let idd_ramp_ua = -idd_avg*1e6
 print idd_ramp_ua
 rusage all
 .endc
+
+.include $ROOT/benches/model_draw.inc
 .end

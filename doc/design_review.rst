@@ -24,7 +24,7 @@ First review
      - Wake-up could never fail. The reference starts at 0 V, so the first code is 31, which is within one code of an input at mid-code 30. A buffer needing 300 ns would pass, and a controller that compares each code with the previous one stops while the code still drifts one step a cycle.
      - blocks the specification
      - The input (and the tester's force level) sits at mid-code 29. Wake-up ends at the first code after which every code is within one of the settled code, and the measurement fails unless the first valid code is 31. The controller waits for eight codes spanning at most one code, none of them 31.
-     - convert.wakeup_ns (row wakeup) and the wake-up extractor's tests; the controller and its planted fault are not built yet (signoff/pending)
+     - convert.wakeup_ns (row wakeup) and the wake-up extractor's tests; the controller's count in the testmode bench (row testmode), and the logic bench with its planted fault logic_settle_zero (row logic_bench)
    * - R3
      - The input mux is off at mid-rail at ss_cold. Both pass devices are 70 to 150 mV under threshold with body effect, so a 20 um gate reads about 25 kOhm, and the input time constant moves from 3 ns to 40 ns over the span.
      - blocks the specification
@@ -33,7 +33,7 @@ First review
    * - R4
      - At evaluation the N kind pulls the input node down through its gate capacitance and the P kind pushes it up. The unbalanced charge on 1.5 pF is tens of millivolts and takes about 2 ns to recover.
      - blocks the specification
-     - The slices do not rely on the kinds cancelling. Each input pair is isolated from its latch by a cascode and sized to the gate drive it sees (see S2 below). The model will take each kind's systematic shift in the array.
+     - The slices do not rely on the kinds cancelling. Each input pair is isolated from its latch by a cascode and sized to the gate drive it sees (see S2 below). The model takes each kind's systematic shift from a single slice at the corner. The kick that the other slices put on vin_int is not in it (runs/model/agreement.md).
      - convert.vin_kick_mv at mid-codes 1 and 29; kick bench (row kick_errors); ramp DNL at codes 15 and 16
    * - R5
      - The ramp overruns a run's default 30 minutes. A macro cycle costs about 7 s, so the 256-cycle ramp takes 33 to 36 minutes, and CI about 420 core-minutes.
@@ -58,7 +58,7 @@ First review
    * - R9
      - Power-down current is not leakage only. The clock driver's input stage keeps switching and the logic keeps clocking.
      - costs margin (stretch row)
-     - The clock driver gates clk at its first stage. Gating the logic's clock while en and test_mode are both low comes with the test-mode controller.
+     - The clock driver gates clk at its first stage, and two kit clock gates stop the logic's clock while en and test_mode are both low. The gate cell still sees clk, which OpenSTA charges at about 3 uW.
      - powerdown.idd_ua (row powerdown_current, stretch)
 
 Second review
@@ -77,7 +77,7 @@ Second review
      - With the PMOS wells on the switched signal in both gates, the gate that is off forward-biases a junction. At 125 C with vin at 0.85 V and vforce grounded, the off device's well junction conducts and pulls the input node down by more than 5 LSB. Parking vforce at vdd with vin at 0.25 V pulls it up instead, and test mode has the same fault with the pins exchanged.
      - blocks the specification
      - Each PMOS well is switched to its signal only while its gate is on, and to vdd while it is off.
-     - inmux bench, idle_error_mv with the idle pin at 0 V and at vdd at every corner (row mux_idle_error); the convert bench parks vforce at 0 V and the ramp and kick benches at vdd, each through 1 kOhm. The testmode bench, with vin idle at both levels, comes with the test-mode controller (signoff/pending).
+     - inmux bench, idle_error_mv with the idle pin at 0 V and at vdd at every corner (row mux_idle_error); the convert bench parks vforce at 0 V and the ramp and kick benches at vdd, each through 1 kOhm. The testmode bench runs with vin idle at 0 V and at vdd, each through 1 kOhm (row testmode).
    * - S2
      - The kick of the upper taps is about 112 fC an evaluation. With the input near 0.8 V the other gates of those pairs draw about as much from the input node, which is 75 mV (4 LSB) on 1.5 pF, and about 2.5 LSB remains at the decision through 3 kOhm. The P slices cannot cancel it there, and near 0.25 V the sign flips. Single-slice benches do not show it.
      - blocks the specification
@@ -152,7 +152,7 @@ The first whole converter, with every block as first-cut transistors and the enc
      - One bias line cannot be quiet and quick, and the controller could settle on code 0. Sixteen tails on nbias bring it up in about 40 ns at ss_cold, and until the tails conduct every q stays at its power-down 0.
      - blocks the specification (test mode)
      - Separate bias lines for each kind's tails, each a scaled diode at the slices' current density with its own precharge capacitor, on a reference diode that carries only the mirror inputs. The bias block alone settles in 14 to 15.5 ns at every corner. In the refbuf testbench ptail came within 1% only after 40 to 45 ns, because the buffer's sink returns about 80 fC of gate charge to nbias as vrefp leaves ground, and ptail's copies hung on nbias. They now hang on the reference diode, and the testbench reads 15, 15 and 10 ns at tt, ss_cold and ff_hot (runs/bias/tail_settle.md). The controller's settle window holds no 0 and no 31.
-     - runs/bias/tail_settle.md; refbuf.tail_settle_ns (printed at every corner, no row); the controller's case is in the logic bench with the controller (signoff/pending)
+     - runs/bias/tail_settle.md; refbuf.tail_settle_ns (printed at every corner, no row); the logic bench's case of ten zeros, then 31s, then 29s (row logic_bench)
 
 Review of the drawn slices
 --------------------------
@@ -196,7 +196,7 @@ The landing with the preamplified slices, the drawn array and its two analog con
    * - U6
      - The two kinds sample a moving input at different moments. Each P preamplifier output carries 33 kOhm against about 0.1 pF, a time constant of 3 to 4 ns, against 1.3 to 1.6 ns for the N kind, so on a falling input of about 1 LSB/ns codes 13 to 16 read up to two codes high. No row of the specification sees it.
      - costs margin
-     - The lag bench prints each kind's lag for a one-code step at taps 15 and 16 on the extracted slices of commit 00d88e2, with the P slice rewired: 3.02, 3.74 and 2.69 ns for the P kind and 1.54, 1.86 and 1.45 ns for the N kind at tt, ss_cold and ff_hot, a skew of 1.25 to 1.88 ns. The model and the datasheet take it once they are built (signoff/pending). Bringing the kinds together waits until the specification is built.
+     - The lag bench prints each kind's lag for a one-code step at taps 15 and 16 on the extracted slices of commit 00d88e2, with the P slice rewired: 3.02, 3.74 and 2.69 ns for the P kind and 1.54, 1.86 and 1.45 ns for the N kind at tt, ss_cold and ff_hot, a skew of 1.25 to 1.88 ns. The model delays each kind by its preamplifier's small-signal time constant, and the datasheet states the skew. Bringing the kinds together waits until the specification is built.
      - lag bench (printed, no row); runs/slices/lag.md
    * - U7
      - `make sim CORNER=tt` on a fresh clone stopped with make's error after the convert bench, because `signoff sim` exits non-zero when a row misses, so the listing of codes never printed.

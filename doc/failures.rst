@@ -21,6 +21,15 @@ Synthesis dropped register names
 OpenROAD would not run the power script
    Its link_design wants a technology LEF. The power script runs in the sta binary instead.
 
+The test-mode registers stayed unknown in co-simulation
+   The convert, powerdown, ramp and kick decks released rst_n at 2 ns, before the first rising clock edge at 2.5 ns, so the synchronous reset never acted. The encoder's registers fill from their inputs anyway, but the controller's held X, and the output bridges drove scan_out at vdd/2, which added about 84 uA in the output stages of the power-down deck (`signoff sim` of the powerdown bench at tt, 90.7 uA in all). Every macro deck now releases rst_n at 12 ns, after two clock edges.
+
+The logic's power counted its tie cells as toggling
+   OpenSTA gave the tie cells' outputs default activity, as if every register's reset pin toggled and sat half the time in reset. The power script now sets them constant, which raised the encoder's figure on the same VCD of the convert bench at tt from 0.398 to 0.460 mW, nearer the 0.480 mW of a VCD that covers every cell pin. The script also drops the part of the VCD before the bench's own averaging window.
+
+The controller's data path did not meet a 2 ns bound from test_mode
+   test_mode reaches the controller's data registers without a synchroniser, and with a 2 ns maximum delay from the pin that path missed setup by 1.19 ns at the slow corner in the stock flow. test_mode is a static pin that changes only with no measurement running (datasheet), so the flow's constraint is one clock cycle.
+
 Mixed-signal runs
 -----------------
 
@@ -128,3 +137,21 @@ Equal ramp counts were refused
 
 The latch's kick crossed the lag bench's threshold
    In the lag bench the preamplifier's differential output crossed its middle at the clock edge that ends evaluation at ss_cold (N) and ff_hot (P), and the latch's kick carried it over the middle up to three times within 0.52 ns. The bench averages each settled level over a whole clock cycle and takes the last crossing, which the output's slope after the kick confirms within about 0.1 ns (runs/slices/lag.md).
+
+Behavioural model
+-----------------
+
+The model's noise was read as a power
+   The first model bench took the square root of ngspice's onoise_total, which is already an rms voltage, and read 5.1 and 5.4 mV of input noise for the P and N kinds at tt, for an ENOB of 4.48 bits (`signoff sim` of the model bench at tt, two samples). The noise is now the integrated output noise divided by the preamplifier's gain, 0.16 mV at tt.
+
+The reference block stopped on the planted buffer fault
+   With the convert deck's step settings, the model's buffer deck stopped when the buffer's tail was halved, at tt and at ss_cold (at ss_cold with a timestep too small at 213 ns, 11 ns after its clock started). The deck now runs at gear and a relative tolerance of 1e-4, as the block benches do, and reads the same wake-up on the good buffer (83.6 ns at tt, 94.3 ns at ss_cold).
+
+The ramp's post step found no header
+   A deck bench's post step gets SIGNOFF_HEADER, but the file exists only for command benches, so the model's block runs in the ramp's post step stopped. They now take the header from the top of the deck that signoff ran.
+
+The model's thresholds sat above the transistors' in one draw
+   The first model took vrefp from the nominal buffer, and in the first tt draw its thresholds sat one or two ramp steps above the transistor ramp's at the upper codes, a DNL difference of 0.25 LSB, on the limit. That draw's buffer offset moved vrefp. The model now reads the buffer's input pair and mirror from the draw too, and both draws read 0.125 LSB (runs/model/agreement.md).
+
+The testmode bench cost twice its estimate
+   Each idle-pin case took 14 to 17 CPU-minutes at the three corners (`signoff sim` of the testmode bench), against 8. A cycle with the converter powered down and the clock running still took 38 time points against 69 while converting, and the 64-cycle wait and the 14-bit scan at 25 MHz hold 58% of the time points. The scan now starts at 650 ns, which leaves room for a count of 50, where it started at 900 ns.

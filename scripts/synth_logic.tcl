@@ -7,9 +7,11 @@
 # TMPDIR=/tmp: abc hangs when TMPDIR is a long path.
 # Output: build/synth/bagra_logic.v, and build/synth/bagra_logic.stat.txt (cell count, area).
 #
-# The hierarchy is kept (bagra_logic above bagra_encoder, instance u_encoder), so that the
-# netlist's register outputs carry the RTL names (u_encoder/t_q[k], u_encoder/d[k]) and a
-# VCD of the RTL annotates them by name.
+# The hierarchy is kept (bagra_logic above bagra_encoder and bagra_testmode, instances
+# u_encoder and u_testmode), so that the netlist's names follow the RTL (u_encoder/t_q[k],
+# u_encoder/d[k]). The two sg13g2_lgcp_1 clock gates are instanced in the RTL and keep their
+# names (u_encoder_gate, u_test_gate), so a VCD of the RTL annotates their pins, the gated
+# clocks among them. dont_use only keeps the mapper from making more of them.
 
 yosys -import
 
@@ -24,7 +26,7 @@ file mkdir build/synth
 # The cells as black boxes with their pin directions, for check and stat.
 read_liberty -lib $lib
 
-read_verilog -sv rtl/bagra_encoder.sv rtl/bagra_logic.sv
+read_verilog -sv rtl/bagra_encoder.sv rtl/bagra_testmode.sv rtl/bagra_logic.sv
 hierarchy -check -top bagra_logic
 synth -top bagra_logic
 # Registers with a synchronous reset become plain D flip-flops with the reset in their logic.

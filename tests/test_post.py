@@ -63,3 +63,19 @@ def test_cosim_warning_fails_the_run(tmp_path, monkeypatch):
         post.run_log_figure("power_analog_mw")
     (tmp_path / "run.log").write_text("power_analog_mw = 3.1\n")
     assert post.run_log_figure("power_analog_mw") == 3.1
+
+
+def test_wake_energy_integrates_the_supply(tmp_path, monkeypatch):
+    # 1 mA drawn from 1.2 V for the 100 ns after enable, 2 mA before it: 120 pJ
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    times = np.arange(0, 300e-9, 0.1e-9)
+    current = np.where(times < 20e-9, -2e-3, -1e-3)
+    write_wave(tmp_path / "wake.txt", times, [np.full_like(times, 0.85), current])
+    assert post.wake_energy(20e-9, 100e-9, VDD) == pytest.approx(120e-12, rel=1e-3)
+    assert post.wake_energy(20e-9, 50e-9, VDD) == pytest.approx(60e-12, rel=1e-3)
+
+
+def test_wake_energy_needs_its_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(RecordError):
+        post.wake_energy(20e-9, 100e-9, VDD)

@@ -10,10 +10,14 @@ bagra is a 5-bit, 200 MS/s flash ADC hard macro on IHP SG13G2 (sg13_lv devices o
  vref ── refbuf ── vrefp ─ ladder_top ─ tap31 ─ ... ─ tap1 ─ tap0 ─ ladder_tail ─ vss
  ibias ─ bias ─┘   └ 10 pF cap_cmim                        (40 units, 0.25 V at tap0)
  clk ── clkdrv (gated by en) ── clkp / clkn spines ── every slice
- 31 SR-latch outputs ── kit inverters ── bagra_logic (encoder) ── d[4:0]
+ 31 SR-latch outputs ── kit inverters ── bagra_logic (encoder, test-mode controller) ── d[4:0], scan_out
 ```
 
 Each slice holds one comparator with its SR latch and three units of the 136-unit rppd ladder, so the ladder runs through the array in abutment. Slice k compares the input with tap k (0.25 V + k LSB). The comparator is a static preamplifier of the slice's kind (PMOS pair for taps 1 to 15, NMOS for 16 to 31) on a tail current source from its own bias line, with a cascode on each side between the pair and its loads, followed by a StrongARM latch and the SR latch. The preamplifier's gain of 4 to 7 divides the latch's mismatch, and the cascodes keep the latch's kick off the pair's drains, so little of it reaches vin_int. The code is the number of comparators whose output is high, and it appears on d[4:0] two clock cycles after the sample. In power-down (en low) the clock stops at the clock driver's first gate, the bias block, its tail lines and the buffer are off, vrefp is pulled to ground and every latch is held with q low. At enable each bias line gets a precharge capacitor parked at the other rail, and the buffer slews vrefp at its first stage's current over the Miller capacitor, so vrefp does not overshoot by more than a code at the top tap.
+
+bagra_logic (rtl/) holds the encoder, the test-mode controller with its scan port, and the enable mux. With test_mode high the mux connects vforce, and a rising edge on test_start makes the controller hold the converter in power-down for 64 cycles, enable it and count cycles until eight codes in a row lie within one code with none at 0 or 31. It then powers the converter down and holds the 14-bit word {timeout, code, count} for the tester, who shifts it out on scan_out at up to 25 MHz. Two kit clock gates (sg13g2_lgcp_1) stop the encoder's clock while en and test_mode are both low and the controller's clock while test_mode is low. Every whole-converter bench co-simulates the logic in Icarus, and `make flow-bench` takes it through the kit's stock OpenROAD flow (scripts/flow, runs/flow). doc/datasheet.rst gives the pins, the tester procedure and the energy of a duty-cycled burst.
+
+The behavioural model (bagra/model.py) gives each comparator a threshold: its tap, from the ladder's units and the buffer's vrefp, plus its own offset, plus its kind's shift. A comparator sees the input late by the input's time constant (the 1 kOhm source and the mux's on-resistance against the array's capacitance, both against input level) and by its kind's preamplifier lag, and adds its kind's noise. The reference follows its wake-up curve after enable and dips at each decision. bagra/model_bench.py takes every parameter from block simulations at the corner with signoff's own header and cells: the slice pair of the offset bench without mismatch (preamplifier gain, the threshold's sensitivity to each input-side device's threshold, current factor, width and length, bandwidth, noise from .noise, input capacitance and the mux's resistance), the offset bench's bisection (each kind's shift), the buffer with the array as load (wake-up, settled vrefp, dip) and the buffer's sensitivity to its pair and mirror. The deviations of a seed's draw are read from an operating point of the ramp deck's netlist (benches/model_draw.inc), so the model's comparators are those of the transistor ramp with the same seed. The comparators' noise is an estimate from .noise, because ngspice's devices are silent in a transient. The latch's own mismatch and the kick that the other slices put on vin_int are not in the model (runs/model/agreement.md).
 
 The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/slice_array.png). The drawn cells pass DRC and LVS and their extracted decision rows in signoff/slice_p.toml and signoff/slice_n.toml, which simulate Magic's netlist. Every converter row in signoff/bagra.toml simulates the drawn slices too, through a reduced extraction (`make reduced`, scripts/layout/reduce.py). It keeps the schematic's own transistors, so each half of a matched pair keeps its own mismatch draw, with the drawn junction areas and Magic's wiring capacitors, and folds couplings under 0.3 fF into capacitance to ground. It runs as fast as the schematic, where Magic's full netlist ran more than ten times slower, and reads the P slice's decision time 2% faster than Magic's netlist (runs/cpu/extracted.md). The bias block, the buffer, the mux and the clock driver are not drawn yet and are simulated as schematics with estimated wire loads.
 
@@ -98,9 +102,9 @@ It wakes the macro at mid-code 29, steps the input down over every code from 31 
 make test
 ```
 
-It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator, the stimulus schedules, the rule script, the reduced extraction, the run-time summary), the project's own LU.b and wide-metal measurement on every drawn cell (`make rules`), and then `signoff run` on signoff/bagra.toml, signoff/slice_p.toml and signoff/slice_n.toml. The first runs every bench of the converter at every corner of the specification, with the drawn slices extracted, and holds each figure to its limit. The other two check the drawn slices, the ladder ends and the abutted array with DRC and LVS, and judge each slice kind's decision time on its extraction. The target fails if any of the three does. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
+It runs the project's pytest cases (the measurement code: DNL by code density, wake-up, worst-case picks, the ngspice and waveform readers, the yield estimator, the stimulus schedules, the rule script, the reduced extraction, the run-time summary, the wake-up energy, the behavioural model and the scan-word reader), the project's own LU.b and wide-metal measurement on every drawn cell (`make rules`), and then `signoff run` on signoff/bagra.toml, signoff/slice_p.toml and signoff/slice_n.toml. The first runs every bench of the converter at every corner of the specification, with the drawn slices extracted, the model's block simulations, the logic's Icarus bench and its OpenROAD flow, and holds each figure to its limit. It also applies each planted fault in tests/faults to a copy and checks that its row fails. The other two check the drawn slices, the ladder ends and the abutted array with DRC and LVS, and judge each slice kind's decision time on its extraction. The target fails if any of the three does. `signoff` is a tool the project needs (installed on the machine, `signoff help`). Only its last line, SIGNOFF PASS, is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending, which CI prints.
 
-Other targets: `make layout` (the drawn cells, into build/gds), `make plots` (the layout plots in doc/), `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf), `make logic-bench` (the encoder's self-checking Icarus bench) and `make crossings` (the decision, inmux and refbuf benches at four crossings of the specification's ranges, and the drawn slices' decision benches on Magic's netlist there, record in runs/crossings.md). `python3 scripts/cpu_shares.py build/signoff/bagra` sums ngspice's own CPU time of each bench of a sign-off run (records in runs/cpu). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
+Other targets: `make layout` (the drawn cells, into build/gds), `make plots` (the layout plots in doc/), `make tables` (gm/ID and inverter delay tables at every corner, into build/tables), `make size-refbuf` (the particle-swarm sizing of the reference buffer, about 18 minutes on two cores, record in runs/size_refbuf), `make logic-bench` (the logic's self-checking Icarus bench: encoder, test-mode controller, scan port and clock gates), `make flow-bench` (the logic through the stock OpenROAD flow at 5 ns, about 5 minutes on two cores, record in runs/flow), `make datasheet-plots` (the datasheet's plots from a sign-off run's folders, RUN=build/signoff/bagra by default) and `make crossings` (the decision, inmux and refbuf benches at four crossings of the specification's ranges, and the drawn slices' decision benches on Magic's netlist there, record in runs/crossings.md). `python3 scripts/cpu_shares.py build/signoff/bagra` sums ngspice's own CPU time of each bench of a sign-off run (records in runs/cpu). `python3 scripts/time_cycles.py` times a 20-cycle macro transient at each corner and estimates the ramp's run time from it (record in runs/cpu).
 
 ## Layout of the tree
 
@@ -109,13 +113,13 @@ Other targets: `make layout` (the drawn cells, into build/gds), `make plots` (th
 | circuits/ | one hand-written ngspice subcircuit a block, and the levels above (bagra_slice_array, bagra_adc) |
 | benches/ | plain ngspice decks, one a bench, and the generated input sources |
 | rtl/ | the logic in SystemVerilog, and the d_cosim wrapper |
-| bagra/ | Python: ngspice runner, tables, measurement code, stimulus, yield estimator and particle swarm |
-| scripts/ | table sweeps, buffer sizing, synthesis and power scripts, netlist generators, and the layout scripts and rule script in scripts/layout |
+| bagra/ | Python: ngspice runner, tables, measurement code, stimulus, yield estimator, particle swarm, the behavioural model and its block runs, and the testmode bench's command |
+| scripts/ | table sweeps, buffer sizing, synthesis and power scripts, netlist generators, the datasheet plots, the OpenROAD flow in scripts/flow, and the layout scripts and rule script in scripts/layout |
 | signoff/ | the sign-off configurations (the converter, and each drawn slice kind), the locked limits and the open items |
 | runs/ | records of runs made outside CI |
-| doc/ | design review, design failures, layout plots |
-| tests/ | pytest cases, the logic bench, and test inputs in tests/cases |
+| doc/ | datasheet and its plots, design review, design failures, layout plots |
+| tests/ | pytest cases, the logic bench, the planted faults in tests/faults, and test inputs in tests/cases |
 
 ## Tools and packages
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog (also inside ngspice through d_cosim), Yosys and OpenSTA (the `sta` binary) come with the machine. KLayout's Python module (the machine's $PYTHON_EXE) makes the kit's PCells and runs the rule script, and Magic, netgen and KLayout run inside signoff's DRC, LVS and extraction. CI installs numpy, scipy, matplotlib, pytest and gdstk from PyPI into a virtual environment. Every package named by the specification was served.
+ngspice 45 with the kit's OSDI models, Icarus Verilog (also inside ngspice through d_cosim), Yosys, OpenSTA (the `sta` binary), OpenROAD and OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2) come with the machine. KLayout's Python module (the machine's $PYTHON_EXE) makes the kit's PCells and runs the rule script, and Magic, netgen and KLayout run inside signoff's DRC, LVS and extraction. CI installs numpy, scipy, matplotlib, pytest and gdstk from PyPI into a virtual environment. Every package named by the specification was served.
