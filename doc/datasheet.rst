@@ -55,6 +55,120 @@ Pins
      - digital out
      - Output code, two clock cycles after the sample, changing just after the rising edge of clk. Each output drives a kit inverter or about 5 fF.
 
+Performance
+-----------
+
+Every figure below comes from the CI run of commit 7122a2e (`.ci/run` on a clean clone, 2026-12-27). The Source column says what was simulated: the extracted slices (the comparator array from its drawn layout, the bias block, buffer, mux and clock driver as schematics), the behavioural model, or the logic alone. Corners are tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs) and ff_hot (ff, 1.32 V, 125 C, passives bcs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Quantity
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - DNL, 256-sample ramp, two draws
+     - 0.85 LSB
+     - 0.25, 0.125 LSB
+     - 0.25, 0.25 LSB
+     - 0.375, 0.25 LSB
+     - extracted
+   * - missing codes, falls in the ramp
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - model DNL against the ramp's, same draw
+     - 0.25 LSB at tt
+     - 0.125, 0.125 LSB
+     -
+     -
+     - model and extracted
+   * - ENOB, 1 MHz at -1 dBFS, two draws
+     - 4.5 bit
+     - 4.92, 4.93 bit
+     - 4.91, 4.92 bit
+     - 4.92, 4.92 bit
+     - model
+   * - wake-up, enable to a settled code
+     - 150 ns
+     - 97.3 ns
+     - 107.3 ns
+     - 87.3 ns
+     - extracted
+   * - test-mode count (idle vin at 0 V and at vdd)
+     -
+     - 19, 19
+     - 21, 21
+     - 18, 18
+     - extracted
+   * - power at 200 MS/s (analog and logic)
+     - 4.5 mW at tt
+     - 3.95 mW (3.45, 0.50)
+     - 3.24 mW
+     - 4.88 mW
+     - extracted
+   * - power-down current, clk running
+     - 2 uA at tt (stretch)
+     - 3.41 uA
+     - 3.58 uA
+     - 16.1 uA
+     - extracted
+   * - comparator offset sigma, P and N kind, 40 draws
+     - 3.5 mV
+     - 1.71, 2.03 mV
+     - 1.80, 1.90 mV
+     - 1.80, 2.39 mV
+     - extracted slice
+   * - decision time at 4.7 mV, P and N kind
+     - 1.6 ns
+     - 0.880, 0.452 ns
+     - 1.373, 0.750 ns
+     - 0.657, 0.329 ns
+     - extracted slice
+   * - buffer phase margin
+     - 60 deg
+     - 69.0 deg
+     - 68.7 deg
+     - 70.3 deg
+     - extracted
+   * - buffer start-up to 0.5 LSB
+     - 150 ns
+     - 84.5 ns
+     - 95.0 ns
+     - 78.6 ns
+     - extracted
+   * - input kick on vin_int in the decision window
+     - 4.7 mV (open)
+     - 5.06 mV
+     - 2.29 mV
+     - 8.82 mV
+     - extracted
+   * - mux on-resistance, 0.25 to 0.85 V
+     - 1.4 kOhm
+     - 158 Ohm
+     - 1251 Ohm
+     - 72 Ohm
+     - extracted
+   * - input capacitance at 0.30 and 0.80 V
+     -
+     - 1.27, 1.21 pF
+     - 1.23, 1.18 pF
+     - 1.37, 1.31 pF
+     - extracted
+   * - logic slack at 5 ns, 5% derate, slow and fast corner
+     - 0 ns
+     - 0.313, 0.102 ns
+     -
+     -
+     - routed logic
+
+The kick on vin_int misses its own limit of a quarter of a code at tt and ff_hot and stays open. The power at ff_hot is above 4.5 mW, but the specification states power at 1.2 V and 27 C only. In power-down 2.82 uA of the 3.41 uA at tt is the logic's clock gate, which still sees clk. doc/ramp_dnl.png shows the DNL of the first tt draw against the model's, doc/wakeup.png the wake-up of vrefp and the codes at tt, and doc/model_spectrum.png the model's output spectrum at tt. The array's layout is in doc/slice_array.png.
+
 Normal operation
 ----------------
 
@@ -99,3 +213,111 @@ Tester procedure:
 7. Lower scan_en, then test_mode. The word can be read again while test_mode stays high, until the next measurement.
 
 The part passes if timeout is 0, the code is 28, 29 or 30, and the count is 30 or less. The count reads in cycles of the tester's clock, so a slower clock reads a smaller count for the same wake-up time.
+
+Duty-cycled bursts
+------------------
+
+A droop monitor need not convert all the time. It can wake, take N samples and power down again, and the energy of such a burst is the wake-up energy plus N conversions and the two cycles of latency:
+
+   E(N) = E_wake + (N + 2) E_conversion
+
+E_wake is the supply energy of the macro from enable to the first settled code, and E_conversion is the converting power over the 200 MS/s rate (analog supply from the transistors plus the logic from OpenSTA). Both come from the convert bench at each corner (CI run of commit 7122a2e, extracted slices).
+
+.. list-table:: Energy of one burst (energy per conversion in parentheses)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - E_wake
+     - E_conversion
+     - N = 1
+     - N = 10
+     - N = 100
+     - N = 1000
+   * - tt
+     - 323 pJ
+     - 19.8 pJ
+     - 382 pJ
+     - 560 pJ (56.0)
+     - 2.34 nJ (23.4)
+     - 20.1 nJ (20.1)
+   * - ss_cold
+     - 278 pJ
+     - 16.2 pJ
+     - 326 pJ
+     - 472 pJ (47.2)
+     - 1.93 nJ (19.3)
+     - 16.5 nJ (16.5)
+   * - ff_hot
+     - 373 pJ
+     - 24.4 pJ
+     - 446 pJ
+     - 665 pJ (66.5)
+     - 2.86 nJ (28.6)
+     - 24.8 nJ (24.8)
+
+The wake-up costs as much as 16 conversions at tt, so bursts of a few hundred samples run within 10% of the converting power. Between bursts the macro draws its power-down current (3.4 uA at tt with clk running, 4.1 uW), which adds 4.1 pJ for every microsecond of idle time. doc/burst_energy.png plots the energy per conversion against N.
+
+Behavioural model
+-----------------
+
+The model (bagra/model.py) runs the long records that the transistor benches cannot, such as the 8,192-sample sine of the ENOB rows. Comparator k's threshold is its tap, from the ladder's units and vrefp, plus its own offset, plus its kind's systematic shift. The input reaches the comparators late by the 1 kOhm source and the input path's series resistance against the array's input capacitance, both taken against the input level, and each kind adds its preamplifier's lag. The reference follows its wake-up curve after enable and dips at each decision. Each comparator adds its kind's input-referred noise, an estimate from .noise because ngspice's devices are silent in a transient.
+
+Every parameter comes from block simulations at the corner that CI makes in the same run (bagra/model_bench.py), and a comparator's offset comes from its own devices' deviations in the mismatch draw, read from an operating point of the ramp deck's netlist with the same seed. So the model's comparators for a seed are the transistor ramp's. The latch's own mismatch, which the preamplifier's gain divides by 5 to 6, and the kick that the other slices put on vin_int are not in the model. So the model's comparators read 1.3 to 1.4 mV rms of offset, where the offset bench's 40 draws of one slice at taps 15 and 16 read a sigma of 1.7 to 2.4 mV.
+
+The input path's series resistance comes from the slice pair's input impedance at 1 MHz, less the 1 kOhm source. It holds the mux and the series resistance of the load, a slice and a MIM capacitor that stands for the rest of the array, so it reads above the inmux bench's on-resistance with the real array (278 against 158 Ohm at tt, 487 against 72 Ohm at ff_hot). At ff_hot the difference lengthens the model's input delay by about half a nanosecond (415 Ohm against 1.26 pF). The model was not run with the inmux bench's figure in its place.
+
+.. list-table:: Model parameters, two draws at each corner (model bench, CI run of commit 7122a2e)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - preamplifier gain, P and N kind
+     - 6.01, 5.63
+     - 6.46, 6.46
+     - 4.56, 4.74
+   * - preamplifier lag (small-signal), P and N kind
+     - 3.56, 2.25 ns
+     - 5.33, 3.77 ns
+     - 3.18, 2.00 ns
+   * - systematic shift of a nominal slice, P and N kind
+     - 0.67, 1.85 mV
+     - 0.67, 1.85 mV
+     - 0.44, 1.44 mV
+   * - input-referred noise, P and N kind (estimate)
+     - 0.16, 0.16 mV rms
+     - 0.13, 0.14 mV rms
+     - 0.20, 0.21 mV rms
+   * - rms offset of the 31 comparators, two draws
+     - 1.40, 1.30 mV
+     - 1.42, 1.30 mV
+     - 1.40, 1.34 mV
+   * - settled vrefp, and its dip at a decision
+     - 0.8494 V, 0.12 mV
+     - 0.8482 V, 0.03 mV
+     - 0.8500 V, 0.26 mV
+   * - reference wake-up to 0.5 LSB, array in reset
+     - 84.1 ns
+     - 94.4 ns
+     - 77.7 ns
+   * - largest series resistance after the source, least input capacitance
+     - 278 Ohm, 1.15 pF
+     - 1152 Ohm, 1.13 pF
+     - 487 Ohm, 1.26 pF
+   * - ENOB, 1 MHz at -1 dBFS, two draws
+     - 4.92, 4.93 bit
+     - 4.91, 4.92 bit
+     - 4.92, 4.92 bit
+
+The model's DNL on the transistor ramp's 256 input samples lies within 0.125 LSB of the ramp's at every code in both tt draws (row model_agreement, limit 0.25 LSB, runs/model/agreement.md), and doc/ramp_dnl.png shows the first draw. The model's thresholds sit about one ramp step (2.3 mV) above the transistors' at most codes, a common shift that leaves the DNL alone.
+
+Limitations
+-----------
+
+- en reaches the logic's clock gate without a synchroniser, because a synchroniser would need the clock that the gate stops. The gate's latch holds GATE while clk is high, so en should not change in the half nanosecond before a rising edge of clk (the cell's setup time at the slow corner is 0.12 to 0.59 ns, by input slew). A change there can leave the latch metastable for a cycle.
+- test_mode reaches the controller's data path without a synchroniser. Change it only with no measurement running, and with en low.
+- In power-down the logic's clock gate still sees clk, which costs about 3 uW (2.8 uA) in the typical Liberty. Stop clk outside the macro to reach the leakage alone.
+- The kick of the comparators on vin_int reaches 5 to 9 mV inside the decision window at tt and ff_hot (row vin_kick, open). It is a threshold shift of up to half a code that follows the input level.

@@ -23,31 +23,36 @@ The slices, the ladder ends and the whole array are drawn (scripts/layout, doc/s
 
 ## Results
 
-Every figure in this table comes from the CI run of commit 511624f (`.ci/run` on a clean clone with an empty HOME and the lock beside it, 2026-12-26, 3350 s and 392 CPU-minutes on eight cores, SIGNOFF OPEN on bagra and SIGNOFF PASS on slice_p and slice_n), from `signoff run signoff/bagra.toml`. The slices and the ladder ends are simulated from their extraction (the slices' reduced extraction, the ladder ends' Magic netlist), and the bias block, the buffer, the mux, the clock driver and the kit cells from their schematics, so every row below sees the drawn array. signoff's own table calls these rows "met on the schematic" because some blocks are still schematics. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
+Every figure in this table comes from the CI run of commit 7122a2e (`.ci/run` on a clean clone with an empty HOME and the lock beside it, 2026-12-27, 5186 s and 577 CPU-minutes on eight cores, SIGNOFF OPEN on bagra with vin_kick the one open row, SIGNOFF PASS on slice_p and slice_n, all three planted faults caught), from `signoff run signoff/bagra.toml`. The slices and the ladder ends are simulated from their extraction (the slices' reduced extraction, the ladder ends' Magic netlist), and the bias block, the buffer, the mux, the clock driver and the kit cells from their schematics, so every transistor row below sees the drawn array. signoff's own table calls these rows "met on the schematic" because some blocks are still schematics. The enob rows come from the behavioural model, whose parameters come from block simulations in the same run, and the logic and flow rows from Icarus and the OpenROAD flow. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 125 C). A row marked open is listed with its reason in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | ramp_dnl (2 samples) | at most 0.85 LSB | 0.25, 0.125 | 0.25, 0.25 | 0.375, 0.25 | met |
 | ramp_missing_codes, ramp_monotonic (2 samples) | 0 | 0, 0 and 0, 0 | 0, 0 and 0, 0 | 0, 0 and 0, 0 | met |
+| model_agreement (2 samples, model against the ramp) | at most 0.25 LSB at tt | 0.125, 0.125 | | | met |
 | function_tt, function (code errors, staircase) | 0 | 0 | 0 | 0 | met |
 | wakeup | at most 150 ns | 97.3 ns | 107.3 ns | 87.3 ns | met |
-| power | at most 4.5 mW at tt | 3.85 mW (analog 3.45, logic 0.40) | 3.13 mW (printed) | 4.77 mW (printed) | met |
+| power | at most 4.5 mW at tt | 3.95 mW (analog 3.45, logic 0.50) | 3.24 mW (printed) | 4.88 mW (printed) | met |
+| testmode (scan errors, idle vin at 0 V and at vdd) | 0 | 0 (count 19, code 29) | 0 (count 21, code 29) | 0 (count 18, code 29) | met |
+| enob, enob_stretch (model, 2 samples) | at least 4.5 bit, 4.7 bit | 4.92, 4.93 | 4.91, 4.92 | 4.92, 4.92 | met |
 | offset_sigma_p (40 samples) | at most 3.5 mV | 1.71 mV | 1.80 mV | 1.80 mV | met |
 | offset_sigma_n (40 samples) | at most 3.5 mV | 2.03 mV | 1.90 mV | 2.39 mV | met |
 | decision_time_p | at most 1.6 ns | 0.880 ns | 1.373 ns | 0.657 ns | met |
 | decision_time_n | at most 1.6 ns | 0.452 ns | 0.750 ns | 0.329 ns | met |
 | buffer_phase_margin | at least 60 deg | 69.0 deg | 68.7 deg | 70.3 deg | met |
-| buffer_startup | at most 150 ns | 84.6 ns | 95.0 ns | 78.6 ns | met |
+| buffer_startup | at most 150 ns | 84.5 ns | 95.0 ns | 78.6 ns | met |
 | buffer_overshoot (own row) | at most 20 mV | 4.47 mV | 5.59 mV | 1.65 mV | met |
-| tail lines within 1% in the refbuf testbench (printed) | 20 ns planned | 15 ns | 15 ns | 10 ns | held |
+| model_startup (own row, model's reference wake-up) | at most 150 ns | 84.1 ns | 94.4 ns | 77.7 ns | met |
 | vin_kick (own row) | at most 4.7 mV | 5.06 mV | 2.29 mV | 8.82 mV | open |
 | kick_errors (own row) | 0 | 0 | 0 | 0 | met |
-| latch_start_convert, latch_start_powerdown (own rows) | 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| latch_start_convert, latch_start_powerdown, latch_start_testmode (own rows) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | mux_ron (own row, array as load) | at most 1400 Ohm | 158 Ohm | 1251 Ohm | 72 Ohm | met |
 | mux_idle_error (own row) | at most 1.875 mV | 0.0014 mV | 0.00007 mV | 0.359 mV | met |
-| powerdown_current (stretch, tt) | at most 2 uA | 331 uA (analog 0.59, logic 330.5) | 368 uA (printed) | 314 uA (printed) | missed, gates nothing |
-| logic_bench, logic_bench_checks, logic_reset | 0, at least 1, 0 | 0, 945, 0 | | | met |
-| testmode, enob, enob_stretch, model_agreement, flow rows | | not built | | | open |
+| powerdown_current (stretch, tt) | at most 2 uA | 3.41 uA (analog 0.59, logic 2.82) | 3.58 uA (printed) | 16.1 uA (printed) | missed, gates nothing |
+| logic_bench, logic_bench_checks, logic_reset | 0, at least 1, 0 | 0, 1467, 0 | | | met |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, at least 0 ns, at least 0 ns | 0, 0.313 ns, 0.102 ns | | | met |
+
+The planted faults are a P slice whose latch tail switch takes the wrong clock phase (fails decision_time_p), the reference buffer's tail halved (the model's reference wake-up reads 159, 178 and 144 ns and fails model_startup), and a settle window that accepts code 0 (fails logic_bench). The testmode count agrees with the convert bench's wake-up within a cycle at every corner (19, 21 and 18 cycles of 5 ns against 97.3, 107.3 and 87.3 ns). doc/datasheet.rst gives the model's parameters, the energy of a duty-cycled burst and the tester procedure.
 
 The input capacitance of vin_int with the whole drawn array reads 1.27 and 1.21 pF at 0.30 and 0.80 V at tt, 1.23 and 1.18 pF at ss_cold and 1.37 and 1.31 pF at ff_hot (inmux bench, same run). The power at ff_hot is above 4.5 mW, but the specification states power at 1.2 V and 27 C, where the row holds. The main open row of the converter is the kick on vin_int, which the N preamplifiers near full scale cause at ff_hot. Output clamps met it in an earlier cut (runs/slices/kick_clamp.md), but they cost about 30% more simulation time a conversion cycle, which CI cannot spend today (runs/cpu/ci.md).
 

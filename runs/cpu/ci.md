@@ -152,3 +152,46 @@ when the ramps had ended, and its 10 minutes, the planted fault and the slices' 
 the last quarter of an hour. On a machine with two cores the same run would take about 3.3
 hours, beyond CI's two. The model, testmode and flow benches are still to come, and the
 output clamps (about 30% more for every macro deck) stay out.
+
+## Model, testmode and flow benches
+
+`.ci/run` on a clean clone of commit 7122a2e, with HOME set to an empty folder, the shared
+folder beside the clone and nothing else running, on 2026-12-27: 5186 s (86.4 minutes) of
+wall time on eight cores and 577 CPU-minutes (/proc/stat, and /usr/bin/time agrees at 577).
+The verdict was SIGNOFF OPEN on bagra (30 of 31 spec items, vin_kick open, all three faults
+caught) and SIGNOFF PASS on slice_p and slice_n, exit 0. Besides the converter, the run now
+holds the testmode bench (two cases in turn at each corner), the model bench at each corner
+and draw, the model's block runs in the ramp's post step at tt, the logic bench, the stock
+OpenROAD flow of the logic on two cores, and the planted buffer and logic faults.
+
+ngspice's own analysis time of each deck bench and of the testmode bench's cases
+(`python3 scripts/cpu_shares.py build/signoff/bagra`; the script does not read the model's
+block runs, the flow or the faults' runs other than the decision deck):
+
+| Bench | Runs | ngspice CPU | Transient iterations |
+|---|---|---|---|
+| ramp | 6 | 269.0 min | 924,559 |
+| testmode | 6 cases | 80.3 min | 275,697 |
+| convert | 3 | 47.4 min | 161,701 |
+| slice_offset | 120 | 46.9 min | 1,051,468 |
+| kick | 3 | 29.6 min | 106,496 |
+| refbuf | 3 | 14.9 min | 49,114 |
+| inmux | 3 | 11.0 min | 8,507 |
+| decision | 3 | 6.2 min | 101,234 |
+| powerdown | 3 | 5.9 min | 19,078 |
+| fault slice_p_latch_clock: decision | 3 | 5.2 min | 96,873 |
+| all read | 153 | 516.5 min | 2,794,727 |
+
+The remaining 60 CPU-minutes are the model's block runs (six model runs of about 4 minutes,
+two ramp post steps at tt of about 4 minutes, and six more model runs under the buffer fault),
+the flow (about 5 minutes of wall time on two cores), the builds and the slices' own
+configurations. The ramp's iterations equal the last run's within 0.02%, and its CPU time
+rose from 234 to 269 minutes with eight runs sharing the machine for longer. The testmode
+bench is the second largest part: each idle-pin case runs about 240 cycles of clk, of which
+the 64-cycle wait and the scan at 25 MHz take more than half, and a powered-down cycle with
+the clock running still costs about half a converting one.
+
+Against the plan's bar of 90 minutes of wall time on eight cores with the model, testmode
+and flow benches, this run holds at 86.4 minutes. CPU time is 577 minutes, so a machine with
+four cores would need about 2.4 hours and miss CI's two; the ramp's cost (cycle_cost.md) and
+the testmode bench's powered-down cycles are where it could come down.

@@ -35,8 +35,9 @@ markers).
 
 ## Results
 
-RTL as in the working tree with the test-mode controller (rtl/bagra_logic.sv,
-rtl/bagra_testmode.sv, rtl/bagra_encoder.sv).
+`make flow-bench` on the RTL of commit 7122a2e (rtl/bagra_logic.sv, rtl/bagra_testmode.sv,
+rtl/bagra_encoder.sv) before it was committed; the CI run of that commit read the same three
+figures.
 
 | Quantity | Value |
 |---|---|
