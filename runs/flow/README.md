@@ -12,7 +12,7 @@ three figures. The bench `flow` in signoff/bagra.toml runs that target.
 | slack_slow_ns | worst setup or hold slack, sg13g2_stdcell_slow_1p08V_125C | at least 0 |
 | slack_fast_ns | worst setup or hold slack, sg13g2_stdcell_fast_1p32V_m40C | at least 0 |
 
-Each corner is timed in its own OpenSTA session, with the flow's extracted SPEF, a 5% derate
+Each corner is timed in its own OpenSTA run, with the flow's extracted SPEF, a 5% derate
 (early 0.95, late 1.05), and scripts/flow/constraint.sdc read after the tree is built. The
 port delays count from the registers' mean clock arrival. The script fails and prints no
 figure when a step stops, a report is missing, or OpenSTA warns about anything except the
