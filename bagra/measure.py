@@ -20,6 +20,16 @@ def ramp_inputs(low=0.25, full_scale=0.6, samples=RAMP_SAMPLES):
     return low + (np.arange(samples) + 0.5) * step
 
 
+def crossings(time, values, level, rising=True):
+    """Times at which values crosses level, rising or falling, by linear interpolation."""
+    time, values = np.asarray(time), np.asarray(values)
+    above = values > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
 def codes_from_thresholds(thresholds, inputs):
     """Ideal quantiser with the given 31 thresholds; they must rise."""
     thresholds = np.asarray(thresholds, dtype=float)

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bagra import model
+from bagra import measure, model
 from bagra.measure import CODES, RecordError
 from bagra.spice import ROOT, SpiceError, figures, pdk_root, run
 
@@ -305,15 +305,17 @@ def reference(folder, header, netlist):
     if settled <= 0:
         raise RecordError("vrefp did not come up")
     vdd = float(environment("SIGNOFF_VDD"))
-    t_enable = rising_edges(time, enable, vdd / 2)[0]
+    enables = measure.crossings(time, enable, vdd / 2)
+    if len(enables) == 0:
+        raise RecordError("en never rises in the reference deck")
+    t_enable = enables[0]
 
     # dip: vrefp just before each clock edge against its low in the 1.6 ns after it
-    rising = np.nonzero((clock[1:] > vdd / 2) & (clock[:-1] <= vdd / 2))[0]
-    if len(rising) < 3:
+    edges = measure.crossings(time, clock, vdd / 2)
+    if len(edges) < 3:
         raise RecordError("the reference deck's clock did not run")
     dips = []
-    for index in rising[1:]:
-        at = time[index]
+    for at in edges[1:]:
         before = np.interp(at - 0.1e-9, time, vrefp)
         window = (time >= at) & (time <= at + 1.6e-9)
         dips.append(before - vrefp[window].min())
@@ -328,14 +330,6 @@ def reference(folder, header, netlist):
         "settle": vrefp[start] / settled,
         "dip": float(np.mean(dips)) / settled,
     }
-
-
-def rising_edges(time, wave, level):
-    index = np.nonzero((wave[1:] > level) & (wave[:-1] <= level))[0]
-    if len(index) == 0:
-        raise RecordError("a signal never rises")
-    return time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
-        wave[index + 1] - wave[index])
 
 
 def unit_slopes(folder, header, netlist):

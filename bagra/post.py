@@ -65,14 +65,11 @@ def codes_at(wave, edges, vdd):
 
 
 def crossing(wave, name, level):
-    above = wave[name] > level
-    index = np.nonzero(above[1:] & ~above[:-1])[0]
-    if len(index) == 0:
+    """The first time that a recorded signal rises through level."""
+    times = measure.crossings(wave["time"], wave[name], level)
+    if len(times) == 0:
         raise RecordError(f"{name} never rises through {level}")
-    i = index[0]
-    t0, t1 = wave["time"][i], wave["time"][i + 1]
-    v0, v1 = wave[name][i], wave[name][i + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return float(times[0])
 
 
 def kick(wave, edges):

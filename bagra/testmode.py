@@ -72,12 +72,8 @@ def expected_word(codes):
     return 1, int(codes[TIMEOUT_COUNT + WINDOW - 1]), TIMEOUT_COUNT
 
 
-def crossings(wave, name, level, rising=True):
-    above = wave[name] > level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    t0, t1 = wave["time"][index], wave["time"][index + 1]
-    v0, v1 = wave[name][index], wave[name][index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+def crossings(wave, name, level):
+    return measure.crossings(wave["time"], wave[name], level)
 
 
 def logic_level(wave, name, at, vdd):

@@ -20,7 +20,7 @@ Pins
      - 1.08 to 1.32 V. Every block, the logic included, runs from vdd.
    * - vin
      - analog in
-     - Input, 0.25 to 0.85 V, from a source of 1 kOhm or less. It sees about 1.2 pF (1.15 to 1.26 pF from the model's blocks over the corners).
+     - Input, 0.25 to 0.85 V, from a source of 1 kOhm or less. It sees 1.18 to 1.37 pF over the span and the corners (inmux bench with the extracted array, CI run of commit 7122a2e).
    * - vforce
      - analog in
      - The tester's force input, connected in place of vin while test_mode is high. Idle otherwise, at any level from 0 V to vdd.
@@ -176,7 +176,7 @@ With en low the macro is powered down. The clock driver stops the comparators' c
 
 When en rises, the bias lines are precharged, the buffer slews vrefp up at its first stage's current and the comparators start to decide on the next rising edge of clk. The code settles within one code of its final value within the wake-up time, and d gives one code a clock cycle from then on. The sample is taken at the rising edge of clk and shows on d two cycles later.
 
-A moving input is seen at slightly different moments by the two slice kinds, because the PMOS preamplifiers' outputs are slower. For a step of one code the P kind lags by 2.7 to 3.7 ns and the N kind by 1.5 to 1.9 ns (lag bench on the extracted slices, runs/slices/lag.md). A droop of 1 LSB/ns near mid-scale therefore reads up to two codes high in codes 13 to 15. At 1 MHz the skew costs little.
+A moving input is seen at slightly different moments by the two slice kinds, because the PMOS preamplifiers' outputs are slower. For a step of one code the P kind lags by 2.7 to 3.7 ns and the N kind by 1.5 to 1.9 ns (lag bench on the extracted slices of commit 00d88e2, runs/slices/lag.md). A droop of 1 LSB/ns near mid-scale therefore reads up to two codes high in codes 13 to 15. At 1 MHz the skew costs little.
 
 Test mode
 ---------
@@ -319,5 +319,5 @@ Limitations
 
 - en reaches the logic's clock gate without a synchroniser, because a synchroniser would need the clock that the gate stops. The gate's latch holds GATE while clk is high, so en should not change in the half nanosecond before a rising edge of clk (the cell's setup time at the slow corner is 0.12 to 0.59 ns, by input slew). A change there can leave the latch metastable for a cycle.
 - test_mode reaches the controller's data path without a synchroniser. Change it only with no measurement running, and with en low.
-- In power-down the logic's clock gate still sees clk, which costs about 3 uW (2.8 uA) in the typical Liberty. Stop clk outside the macro to reach the leakage alone.
-- The kick of the comparators on vin_int reaches 5 to 9 mV inside the decision window at tt and ff_hot (row vin_kick, open). It is a threshold shift of up to half a code that follows the input level.
+- In power-down the logic's clock gate still sees clk, which costs about 3.4 uW (2.8 uA) in the typical Liberty (powerdown bench at tt, CI run of commit 7122a2e, logic from OpenSTA). Stop clk outside the macro to reach the leakage alone.
+- The kick of the comparators on vin_int reaches 5.1 mV at tt and 8.8 mV at ff_hot inside the decision window (row vin_kick, open, convert bench with the extracted slices, CI run of commit 7122a2e). It is a threshold shift of up to half a code that follows the input level.

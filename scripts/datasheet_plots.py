@@ -6,7 +6,6 @@ Each RUN is a bench's folder, for example build/signoff/bagra/spec/ramp/tt_sampl
 """
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -17,9 +16,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bagra import measure, model, post, stimulus  # noqa: E402
+from bagra import measure, model, post, spice, stimulus  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 STYLE = {"figure.figsize": (6.0, 3.2), "figure.dpi": 110, "font.size": 8}
 
 
@@ -30,9 +28,12 @@ def printed(folder, *logs):
         if not path.exists():
             raise SystemExit(f"{path} is missing")
         for line in path.read_text().splitlines():
-            match = FIGURE.match(line)
+            match = spice.FIGURE.match(line)
             if match:
-                values[match.group(1)] = float(match.group(2))
+                try:
+                    values[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
     return values
 
 

@@ -164,3 +164,11 @@ def test_worst_of_nothing_fails():
         measure.worst_max([])
     with pytest.raises(RecordError):
         measure.worst_max([1.0, float("nan")])
+
+
+def test_crossings_interpolate_both_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 1.0, 1.0, 0.0, 0.5])
+    assert np.allclose(measure.crossings(time, values, 0.25), [0.25, 3.5])
+    assert np.allclose(measure.crossings(time, values, 0.25, rising=False), [2.75])
+    assert len(measure.crossings(time, values, 2.0)) == 0
